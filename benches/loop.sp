@@ -1,0 +1,58 @@
+* hueco-bias closed loop: lock, tracking, ripple and power at fref
+* ------------------------------------------------------------------------------
+* loop.sp   whole circuit locked to a sine reference
+* ------------------------------------------------------------------------------
+.include circuits/hueco_bias.spice
+
+.param fref=20e6 vstart=0 h3=0 h5=0
+.param fprobe={0.8*fref} tstop=50u tswitch={tstop-9u} tmax={1/(25*fref)}
+.param vband1={fref >= 12.5e6 ? vdd : 0} vband0={fref < 12.5e6 && fref >= 7.8e6 ? vdd : 0}
+.option method=gear reltol=1e-4
+.csparam fref={fref} fprobe={fprobe} tstop={tstop} tswitch={tswitch} vsupply={vdd} tmax={tmax}
+
+* ------------------------------------------------------------------------------
+* Supplies and bias
+* ------------------------------------------------------------------------------
+Vdd     vdd   0  {vdd}
+Vbench  vb    0  3.3
+Iib     vb    ibias 10u
+Rib     vb    ibias 10Meg                                 $ source output resistance
+Vb1     band1 0  {vband1}
+Vb0     band0 0  {vband0}
+
+* ------------------------------------------------------------------------------
+* Reference and signal through 50 ohm
+* ------------------------------------------------------------------------------
+* The signal tone switches to the probe at tswitch, after the tracking window,
+* so the probe's delay sidebands are free of intermodulation with fref.
+Bref    rs    0  V = 0.2*(sin(2*pi*fref*time) + h3*sin(3*2*pi*fref*time) + h5*sin(5*2*pi*fref*time))
+Rref    rs    ref 50
+Bsig    ss    0  V = 0.2*(time < tswitch ? sin(2*pi*fref*time) : sin(2*pi*fprobe*time))
+Rsig    ss    sig_in 50
+Vsum    sum   0  1.2                                      $ summing node of the next stage
+Rsum    sig_out sum 50
+Cvt     vtune 0  0.5p                                     $ routing to further slaves
+
+* ------------------------------------------------------------------------------
+* Circuit
+* ------------------------------------------------------------------------------
+Xdut    vdd 0 ibias ref sig_in sig_out vtune band1 band0 hueco_bias
+.ic v(xdut.vctrl)={vstart*vdd}
+
+.control
+save v(xdut.si) v(xdut.so) v(xdut.vctrl) i(vdd)
+tran $&tmax $&tstop 0 $&tmax
+let si = v(xdut.si)
+let so = v(xdut.so)
+let vctrl = v(xdut.vctrl)
+let isupply = -i(vdd)
+set wr_singlescale
+set wr_vecnames
+wrdata loop.dat si so vctrl isupply
+echo "fref $&fref" > loop.par
+echo "fprobe $&fprobe" >> loop.par
+echo "tswitch $&tswitch" >> loop.par
+echo "tstop $&tstop" >> loop.par
+echo "vdd $&vsupply" >> loop.par
+.endc
+.end

@@ -1,0 +1,48 @@
+* hueco-bias start-up from a supply ramp to lock
+* ------------------------------------------------------------------------------
+* startup.sp   supply and bias ramp, then the loop locks
+* ------------------------------------------------------------------------------
+.include circuits/hueco_bias.spice
+
+.param fref=20e6 tramp=2u tstop=50u
+.param vband1={fref >= 12.5e6 ? vdd : 0} vband0={fref < 12.5e6 && fref >= 7.8e6 ? vdd : 0}
+.csparam fref={fref} tstop={tstop} tramp={tramp} vsupply={vdd}
+.option method=gear reltol=1e-4
+
+* ------------------------------------------------------------------------------
+* Supply ramp with the bias current following it
+* ------------------------------------------------------------------------------
+Vdd     vdd   0  pwl(0 0 {tramp} {vdd})
+Bib     vdd   ibias I = 10u*min(1, max(0, v(vdd)/{vdd}))
+Rib     vdd   ibias 10Meg
+Bb1     band1 0  V = {vband1 > 0 ? 1 : 0}*v(vdd)
+Bb0     band0 0  V = {vband0 > 0 ? 1 : 0}*v(vdd)
+
+* ------------------------------------------------------------------------------
+* Reference and signal through 50 ohm
+* ------------------------------------------------------------------------------
+Vref    rs    0  sin(0 0.2 {fref})
+Rref    rs    ref 50
+Vsig    ss    0  sin(0 0.2 {fref})
+Rsig    ss    sig_in 50
+Bsum    sum   0  V = min(1.2, 0.4*v(vdd))
+Rsum    sig_out sum 50
+Cvt     vtune 0  0.5p
+
+Xdut    vdd 0 ibias ref sig_in sig_out vtune band1 band0 hueco_bias
+
+.control
+save v(xdut.si) v(xdut.so) v(xdut.vctrl) i(vdd)
+tran 0.5n $&tstop 0 1n uic
+let si = v(xdut.si)
+let so = v(xdut.so)
+let vctrl = v(xdut.vctrl)
+let isupply = -i(vdd)
+set wr_singlescale
+set wr_vecnames
+wrdata startup.dat si so vctrl isupply
+let t90 = 0.9*tramp
+echo "t90 $&t90" > startup.par
+echo "tstop $&tstop" >> startup.par
+.endc
+.end

@@ -1,0 +1,72 @@
+* ------------------------------------------------------------------------------
+* allpass.spice   first-order current-mode all-pass section
+* ------------------------------------------------------------------------------
+* Two square-law current inverters after Bult and Wallinga (Fig. 2 of the
+* paper on the CMOS analog delay line). The first inverter takes the section
+* current at in and gives three copies of its inverse: tap, direct output and
+* feed. The second inverter low-passes the feed on the band capacitor and
+* returns twice its inverse to out, so out = in (1 - sRC)/(1 + sRC).
+* The core is PMOS with each M2 well tied to its own source to remove body
+* effect. v2n is vdd minus V2, set by the converter's replica stack.
+
+.subckt allpass vdd vss in out tap v2n vcn vcp band1 band0
+
+* ------------------------------------------------------------------------------
+* First inverter (input node in, no capacitor)
+* ------------------------------------------------------------------------------
+XM1a    in   in   vdd  vdd  sg13_hv_pmos w=24u l=1u        $ K 300 uA/V2, Vov 0.26 V at 20 uA
+XM2a    nda  v2n  in   in   sg13_hv_pmos w=24u l=1u        $ same as M1a, well on source
+XMCda   nda  vcn  nsa  vss  sg13_hv_nmos w=8u  l=0.5u      $ cascode keeps the mirror at one Vds
+XMNda   nsa  nda  vss  vss  sg13_hv_nmos w=8u  l=1u        $ I2 mirror, pole above 300 MHz
+
+* tap output, cascoded so that the load on tap never reaches in
+XMP1a   tc1a in   vdd  vdd  sg13_hv_pmos w=24u l=1u
+XMQ1a   tap  vcp  tc1a tc1a sg13_hv_pmos w=24u l=1u        $ gate on its own quiet bias, not V2 or vcn
+XMC1a   tap  vcp  ns1a vss  sg13_hv_nmos w=8u  l=0.5u      $ on vcp too, since vcn feeds every other cascode
+XMN1a   ns1a nda  vss  vss  sg13_hv_nmos w=8u  l=1u
+
+* direct output, the -1 term
+XMP2a   out  in   vdd  vdd  sg13_hv_pmos w=24u l=1u
+XMC2a   out  vcn  ns2a vss  sg13_hv_nmos w=8u  l=0.5u
+XMN2a   ns2a nda  vss  vss  sg13_hv_nmos w=8u  l=1u
+
+* feed into the low-pass
+XMP3a   lp   in   vdd  vdd  sg13_hv_pmos w=24u l=1u
+XMC3a   lp   vcn  ns3a vss  sg13_hv_nmos w=8u  l=0.5u
+XMN3a   ns3a nda  vss  vss  sg13_hv_nmos w=8u  l=1u
+
+* ------------------------------------------------------------------------------
+* Second inverter (node lp on the band capacitor)
+* ------------------------------------------------------------------------------
+XM1b    lp   lp   vdd  vdd  sg13_hv_pmos w=24u l=1u
+XM2b    ndb  v2n  lp   lp   sg13_hv_pmos w=24u l=1u
+XMCdb   ndb  vcn  nsb  vss  sg13_hv_nmos w=8u  l=0.5u
+XMNdb   nsb  ndb  vss  vss  sg13_hv_nmos w=8u  l=1u
+
+* two outputs summed into out, the 2/(1 + sRC) term
+XMP1b   out  lp   vdd  vdd  sg13_hv_pmos w=24u l=1u
+XMC1b   out  vcn  ns1b vss  sg13_hv_nmos w=8u  l=0.5u
+XMN1b   ns1b ndb  vss  vss  sg13_hv_nmos w=8u  l=1u
+XMP2b   out  lp   vdd  vdd  sg13_hv_pmos w=24u l=1u
+XMC2b   out  vcn  ns2b vss  sg13_hv_nmos w=8u  l=0.5u
+XMN2b   ns2b ndb  vss  vss  sg13_hv_nmos w=8u  l=1u
+
+* ------------------------------------------------------------------------------
+* Band capacitor bank, referred to vdd like the core
+* ------------------------------------------------------------------------------
+* Band 2 uses C2 alone, band 1 adds C1, band 0 adds C0 as well. The switches
+* sit on the bottom plates, so their junctions only load the plates when off.
+XC2     lp   vdd  cap_cmim w=37u l=37u                     $ 2.05 pF, 2.5 pF with the core gates
+XC1     lp   b1   cap_cmim w=31u l=31u                     $ 1.45 pF, band 1 at 4.0 pF
+XC0     lp   b0   cap_cmim w=39u l=39u                     $ 2.3 pF, band 0 at 6.4 pF
+XMS1    b1   band1 vdd vdd  sg13_hv_pmos w=40u l=0.45u     $ 160 ohm, under 1 % of 1/(wC) at 12 MHz
+XMS0a   b0   band1 s0  vdd  sg13_hv_pmos w=40u l=0.45u     $ two in series for band1 = band0 = 0
+XMS0b   s0   band0 vdd vdd  sg13_hv_pmos w=40u l=0.45u
+
+* wire estimates
+Cw_in   in   vss  10f
+Cw_lp   lp   vss  15f
+Cw_out  out  vss  10f
+Cw_v2n  v2n  vss  10f
+
+.ends allpass

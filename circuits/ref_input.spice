@@ -1,0 +1,45 @@
+* ------------------------------------------------------------------------------
+* ref_input.spice   constant-amplitude input transconductor
+* ------------------------------------------------------------------------------
+* A capacitive divider takes the pad down by five onto an NMOS pair whose tail
+* copies Itune from the section's replica. The pair's transconductance then
+* follows sqrt(K Itune) like the section's input conductance 1/R, so the node
+* driven by out carries the same amplitude (about 20 mV peak for 0.2 V at the
+* pad) at every tuning point, and the detector keeps its slope far from lock.
+
+.subckt ref_input vdd vss pad mid out
+
+* ------------------------------------------------------------------------------
+* Pad divider and common mode
+* ------------------------------------------------------------------------------
+XCc     pad  ga   cap_cmim w=18u l=18u                     $ 0.5 pF, with Cg gives pad/5
+XCg     ga   vss  cap_cmim w=36u l=36u                     $ 2 pF
+XCcb    gb   vss  cap_cmim w=18u l=18u                     $ same divider load on the quiet side
+XCgb    gb   vss  cap_cmim w=36u l=36u
+XRa     ga   vcm  vss  rppd w=0.5u l=385u                  $ 200 k, input corner 320 kHz
+XRb     gb   vcm  vss  rppd w=0.5u l=385u
+XRt     vdd  vcm  vss  rppd w=0.5u l=640u                  $ vcm at half supply, 5 uA
+XRl     vcm  vss  vss  rppd w=0.5u l=640u
+XCv     vcm  vss  cap_cmim w=26u l=26u                     $ 1 pF against supply noise
+
+* ------------------------------------------------------------------------------
+* Tail copied from the replica
+* ------------------------------------------------------------------------------
+XMPt    nt   mid  vdd  vdd  sg13_hv_pmos w=24u l=1u        $ Itune, same Vgs as the replica
+XMNt    nt   nt   vss  vss  sg13_hv_nmos w=8u  l=1u        $ Vov 0.15 V keeps the tail saturated
+XMNtc   tail nt   vss  vss  sg13_hv_nmos w=8u  l=1u
+
+* ------------------------------------------------------------------------------
+* Pair and output mirror
+* ------------------------------------------------------------------------------
+XMNa    na   ga   tail vss  sg13_hv_nmos w=10u l=1u        $ gm of the section's 1/(2R) at half the core current
+XMNb    out  gb   tail vss  sg13_hv_nmos w=10u l=1u
+XMPd    na   na   vdd  vdd  sg13_hv_pmos w=12u l=1u        $ half the core at half its current
+XMPo    out  na   vdd  vdd  sg13_hv_pmos w=12u l=1u
+
+* wire estimates
+Cw_ga   ga   vss  5f
+Cw_gb   gb   vss  5f
+Cw_out  out  vss  10f
+
+.ends ref_input

@@ -1,0 +1,51 @@
+* ------------------------------------------------------------------------------
+* section_pair.spice   matched master and slave all-pass sections
+* ------------------------------------------------------------------------------
+* The drawn core. Master and slave are the same cells with the same loads: each
+* output node carries a tap dummy and a preamp, so mo and so see one load.
+* The master's preamps are the detector's own and sit outside, so the slave
+* carries replicas of them here, with dummy loads in place of the multiplier.
+* The master's tap drains into a diode held near 1 V, the slave's into sig_out.
+* The tap branch is cascoded, so neither load reaches the sections.
+
+.include allpass.spice
+.include converter.spice
+.include tap_dummy.spice
+.include preamp.spice
+
+.subckt section_pair vdd vss mi mo si so sig_out vtune band1 band0 midm mids ibm ibs ibpsi ibpso
+
+* ------------------------------------------------------------------------------
+* Master
+* ------------------------------------------------------------------------------
+Xconvm  vdd vss vtune v2nm midm vcnm vcpm ibm converter
+Xapm    vdd vss mi mo tapm v2nm vcnm vcpm band1 band0 allpass
+Xdumm   vdd vss mo v2nm vcnm tap_dummy
+XMtb    tapm ibm  vdd  vdd  sg13_hv_pmos w=4u  l=2u        $ 10 uA from the converter's reference
+XMtl    tapm tapm vss  vss  sg13_hv_nmos w=4u  l=2u        $ holds the master's tap near 1 V
+
+* ------------------------------------------------------------------------------
+* Slave
+* ------------------------------------------------------------------------------
+Xconvs  vdd vss vtune v2ns mids vcns vcps ibs converter
+Xaps    vdd vss si so sig_out v2ns vcns vcps band1 band0 allpass
+Xdums   vdd vss so v2ns vcns tap_dummy
+
+* ------------------------------------------------------------------------------
+* Detector-input replicas on the slave
+* ------------------------------------------------------------------------------
+Xpresi  vdd vss si rsip rsin ibpsi preamp
+Xpreso  vdd vss so rsop rson ibpso preamp
+Crsip   rsip vss 0.11p                                     $ multiplier port load, 110 fF
+Crsin   rsin vss 0.11p
+Crsop   rsop vss 0.11p
+Crson   rson vss 0.11p
+
+* wire estimates
+Cw_vt   vtune vss 30f
+Cw_mi   mi   vss  15f
+Cw_mo   mo   vss  15f
+Cw_si   si   vss  15f
+Cw_so   so   vss  15f
+
+.ends section_pair

@@ -1,0 +1,22 @@
+* ------------------------------------------------------------------------------
+* tap_dummy.spice   input stage of the next tap
+* ------------------------------------------------------------------------------
+* The input core of a section with the gates of its three output copies, so
+* the node sees the resistance and the capacitance of a real next tap. Only
+* the copies' gates matter, so they sit with drain and source at vdd and draw
+* no current. Their full channel charge at 16 um matches the saturated gate
+* charge of the 24 um copies.
+
+.subckt tap_dummy vdd vss in v2n vcn
+
+XM1     in   in   vdd  vdd  sg13_hv_pmos w=24u l=1u
+XM2     nd   v2n  in   in   sg13_hv_pmos w=24u l=1u
+XMCd    nd   vcn  ns   vss  sg13_hv_nmos w=8u  l=0.5u
+XMNd    ns   nd   vss  vss  sg13_hv_nmos w=8u  l=1u
+XMP1    vdd  in   vdd  vdd  sg13_hv_pmos w=16u l=1u
+XMP2    vdd  in   vdd  vdd  sg13_hv_pmos w=16u l=1u
+XMP3    vdd  in   vdd  vdd  sg13_hv_pmos w=16u l=1u
+
+Cw_in   in   vss  10f                                      $ wire estimate
+
+.ends tap_dummy

@@ -1,0 +1,110 @@
+==========================================
+hueco-bias design review
+==========================================
+
+1 Scope
+=======
+
+The architecture was reviewed before any circuit work by reviewers who had no
+part in it. They worked concrete cases through the plan by hand and reported
+only faults that they could show with a failing case. Every finding below held
+and was fixed in the plan before the first circuit. A second reading of the
+plan added the cases of section 3. The column "Covered by" names the sign-off
+row, bench or recorded run that shows the fix. "Not yet run" is written where
+that is so.
+
+2 Findings of the first review
+==============================
+
+The findings, their failing cases and their fixes are listed in the table
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Any corner, 20 MHz. mo carries the tap dummy and a preamp input, so
+       carries a tap dummy and whatever hangs on sig_out. 60 to 100 fF more on
+       one output node moves the slave 3 to 5 % from the master.
+     - fatal
+     - so carries the same preamp and the same tap dummy as mo, inside
+       ``section_pair``. sig_out is the slave's tap current and does not
+       touch so.
+     - Rows ``tracking`` and ``function`` (schematic). Extracted
+       capacitance of mo and so: not yet run (no layout).
+   * - R2
+     - Typ, 20 MHz. One Gilbert cell delays its lower port through the
+       common-source node, 1.5 to 10 % of lock error.
+     - fatal
+     - Two Gilbert cells with x and y interchanged and outputs summed, each
+       port AC-coupled at its own common mode.
+     - Own row ``detector_zero`` at 5, 20 and 40 MHz (``multiplier``
+       bench), rows ``tracking`` and ``lock_40mhz``.
+   * - R3
+     - Fast_cold, 5 MHz, start from the high rail. A series capacitor into
+       the master makes the detector output fall by (5/45)^2.
+     - fatal
+     - ``ref_input`` is an NMOS pair whose tail copies Itune from the
+       section's replica, so its transconductance follows 1/R and mi keeps
+       the same amplitude at every tuning point.
+     - Row ``lock_time`` at vstart 1. The run with no reference: not yet
+       run.
+   * - R4
+     - Slow_hot, 20 MHz. A preamp self-reference at 100 kHz lags the
+       acquisition ramp and gives a one-signed detector output.
+     - fatal
+     - Self-reference corner near 1 MHz, preamp outputs AC-coupled into the
+       multiplier.
+     - Rows ``lock_time``, ``startup`` and ``function``.
+   * - R5
+     - Fast_cold, 5 MHz, one capacitor. Dynamic range 52 to 57 dB.
+     - fatal
+     - Capacitor switched in three bands by band1 and band0.
+     - Row ``dynamic_range``.
+   * - R6
+     - Fast_cold, 5 MHz. Core devices sized for matching at 50 mV overdrive
+       load the nodes and break flatness, power and margin.
+     - fatal
+     - The bands keep the overdrive at 0.12 V or more. Gate capacitance on
+       a section node stays under 0.3 C.
+     - Rows ``tracking``, ``gain_flatness``, ``power`` and
+       ``loop_phase_margin``.
+   * - R7
+     - Fast_cold, 5 MHz. The vtune-to-V2 pole is missing from the loop
+       budget.
+     - serious
+     - Replica at 2 Itune through twice the width, 1 pF on V2, pole above
+       5 MHz. The ``loopgain`` bench includes the AC path from vctrl to V2.
+     - Row ``loop_phase_margin``. The step cross-check: not yet run.
+   * - R8
+     - Any corner. Reference harmonics enter a compressed detector to first
+       order.
+     - serious
+     - Port level about half of full switching. Reference harmonics at most
+       -46 dBc.
+     - The run with worst-phase harmonics: not yet run (the ``loop`` bench
+       takes h3 and h5).
+   * - R9
+     - Slow_hot, 20 MHz, from the high rail. The plan's slew figure was
+       wrong and lock came to 34 to 35 us.
+     - serious
+     - Constant-amplitude input (R3), clamp placed where the phase error
+       is large, integrator set for a faster crossover.
+     - Row ``lock_time`` at vstart 0 and 1.
+   * - R10
+     - Typ, 40 MHz. A fixed-current clamp stops the top band near 35 MHz.
+     - minor
+     - The clamp holds v2n at a replica of the core's NMOS mirror, so it
+       follows supply and corner.
+     - Stretch row ``lock_40mhz``.
+   * - R11
+     - The run table summed to 130 CPU-minutes, not 120.
+     - minor
+     - Plan figure corrected. The first landing measures the longest run.
+     - Recorded in the datasheet, section on verification.
