@@ -4,6 +4,7 @@
 * ------------------------------------------------------------------------------
 
 .include circuits/follower.spice
+.include circuits/section_pair.spice
 
 * ------------------------------------------------------------------------------
 * Supply, bias and input
@@ -25,8 +26,21 @@ Lfb     out   inn   1G
 Vinj    inj   0     dc 0 ac 1
 Cinj    inj   inn   1
 
-* stand-in for the converter gates and wiring, 1 pF
-XCl     out   0     cap_cmim w=25.8u l=25.8u
+* ------------------------------------------------------------------------------
+* Load: both converters of the section pair, and eight further slaves
+* ------------------------------------------------------------------------------
+* The section nodes bias themselves, so the pair needs only its references,
+* its band inputs and a summing node on sig_out.
+Xpair   vdd   0 mi mo si so sig_out out band1 band0 midm mids ibm ibs ibpsi ibpso section_pair
+Vb1     band1 0     {vdd}
+Vb0     band0 0     0
+Vsum    sum   0     1.2
+Rsum    sig_out sum 50
+Iibm    ibm   0     10u
+Iibs    ibs   0     10u
+Iibpsi  ibpsi 0     10u
+Iibpso  ibpso 0     10u
+XCl     out   0     cap_cmim w=25.8u l=25.8u                 $ 1 pF, eight further slaves and wiring
 
 .control
 op

@@ -4,7 +4,7 @@
 * ------------------------------------------------------------------------------
 .include circuits/hueco_bias.spice
 
-.param fref=20e6 vstart=0 h3=0 h5=0
+.param fref=20e6 vstart=0 h3=0 h5=0 p3=0 p5=0
 .param fprobe={0.8*fref} tstop=50u tswitch={tstop-9u} tmax={1/(25*fref)}
 .param vband1={fref >= 12.5e6 ? vdd : 0} vband0={fref < 12.5e6 && fref >= 7.8e6 ? vdd : 0}
 .option method=gear reltol=1e-4
@@ -25,7 +25,9 @@ Vb0     band0 0  {vband0}
 * ------------------------------------------------------------------------------
 * The signal tone switches to the probe at tswitch, after the tracking window,
 * so the probe's delay sidebands are free of intermodulation with fref.
-Bref    rs    0  V = 0.2*(sin(2*pi*fref*time) + h3*sin(3*2*pi*fref*time) + h5*sin(5*2*pi*fref*time))
+* h3 and h5 are the reference's harmonics relative to the fundamental, p3 and
+* p5 their phases in degrees.
+Bref    rs    0  V = 0.2*(sin(2*pi*fref*time) + h3*sin(3*2*pi*fref*time + pi*p3/180) + h5*sin(5*2*pi*fref*time + pi*p5/180))
 Rref    rs    ref 50
 Bsig    ss    0  V = 0.2*(time < tswitch ? sin(2*pi*fref*time) : sin(2*pi*fprobe*time))
 Rsig    ss    sig_in 50

@@ -4,9 +4,9 @@
 * ------------------------------------------------------------------------------
 .include circuits/hueco_bias.spice
 
-.param fref=20e6 tramp=2u tstop=50u
-.param vband1={fref >= 12.5e6 ? vdd : 0} vband0={fref < 12.5e6 && fref >= 7.8e6 ? vdd : 0}
-.csparam fref={fref} tstop={tstop} tramp={tramp} vsupply={vdd}
+.param fref=20e6 tramp=2u tstop=50u tmax={1/(25*fref)}
+.param share1={fref >= 12.5e6 ? 1 : 0} share0={fref < 12.5e6 && fref >= 7.8e6 ? 1 : 0}
+.csparam fref={fref} tstop={tstop} tramp={tramp} vsupply={vdd} tmax={tmax}
 .option method=gear reltol=1e-4
 
 * ------------------------------------------------------------------------------
@@ -15,8 +15,8 @@
 Vdd     vdd   0  pwl(0 0 {tramp} {vdd})
 Bib     vdd   ibias I = 10u*min(1, max(0, v(vdd)/{vdd}))
 Rib     vdd   ibias 10Meg
-Bb1     band1 0  V = {vband1 > 0 ? 1 : 0}*v(vdd)
-Bb0     band0 0  V = {vband0 > 0 ? 1 : 0}*v(vdd)
+Bb1     band1 0  V = v(vdd)*{share1}
+Bb0     band0 0  V = v(vdd)*{share0}
 
 * ------------------------------------------------------------------------------
 * Reference and signal through 50 ohm
@@ -33,7 +33,7 @@ Xdut    vdd 0 ibias ref sig_in sig_out vtune band1 band0 hueco_bias
 
 .control
 save v(xdut.si) v(xdut.so) v(xdut.vctrl) i(vdd)
-tran 0.5n $&tstop 0 1n uic
+tran $&tmax $&tstop 0 $&tmax uic
 let si = v(xdut.si)
 let so = v(xdut.so)
 let vctrl = v(xdut.vctrl)

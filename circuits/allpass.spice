@@ -56,9 +56,9 @@ XMN2b   ns2b ndb  vss  vss  sg13_hv_nmos w=8u  l=1u
 * ------------------------------------------------------------------------------
 * Band 2 uses C2 alone, band 1 adds C1, band 0 adds C0 as well. The switches
 * sit on the bottom plates, so their junctions only load the plates when off.
-XC2     lp   vdd  cap_cmim w=37u l=37u                     $ 2.05 pF, 2.5 pF with the core gates
-XC1     lp   b1   cap_cmim w=31u l=31u                     $ 1.45 pF, band 1 at 4.0 pF
-XC0     lp   b0   cap_cmim w=39u l=39u                     $ 2.3 pF, band 0 at 6.4 pF
+XC2     lp   vdd  cap_cmim w=33u l=33u                     $ 1.65 pF, 2.1 pF with the core gates
+XC1     lp   b1   cap_cmim w=29u l=29u                     $ 1.27 pF, band 1 at 3.4 pF
+XC0     lp   b0   cap_cmim w=36.5u l=36.5u                 $ 2.0 pF, band 0 at 5.4 pF
 XMS1    b1   band1 vdd vdd  sg13_hv_pmos w=40u l=0.45u     $ 160 ohm, under 1 % of 1/(wC) at 12 MHz
 XMS0a   b0   band1 s0  vdd  sg13_hv_pmos w=40u l=0.45u     $ two in series for band1 = band0 = 0
 XMS0b   s0   band0 vdd vdd  sg13_hv_pmos w=40u l=0.45u

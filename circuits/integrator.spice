@@ -18,7 +18,7 @@ XMNS    vbp   nb    vss   vss   sg13_hv_nmos w=2u   l=4u   $ 1 uA replica sink
 * PMOS cascode gate: the same resistor drop as the fold loads, so the fold
 * current tracks ib through a resistor ratio and not through a Vt.
 XRrep   vdd   rp    vss   rppd w=1u l=696u                 $ 0.18 V at 1 uA
-XMPR    rp    vbp   vbp   vdd   sg13_hv_pmos w=200u l=10u ng=4  $ cascode density at 1 uA
+XMPR    rp    vbp   vbp   vdd   sg13_hv_pmos w=80u l=4u ng=2    $ cascode density at 1 uA
 
 * NMOS cascode gate: the cascode sources sit at the 0.23 V drop of XRx, 0.12 V
 * above the mirror resistors, which leaves the bottom 0.4 V of output range.
@@ -42,8 +42,8 @@ XRs2    sb    tail  vss   rppd w=4u l=422u                 $ gm 24 uS, linear to
 
 XRt1    vdd   folda vss   rppd w=6u l=640u                 $ 6.5 uA at 0.18 V, 0.03 % match
 XRt2    vdd   foldb vss   rppd w=6u l=640u                 $ 6.5 uA at 0.18 V, 0.03 % match
-XMPC1   na    vbp   folda vdd   sg13_hv_pmos w=500u l=10u ng=10  $ matching, 0.14 mV sigma
-XMPC2   out   vbp   foldb vdd   sg13_hv_pmos w=500u l=10u ng=10  $ matching, 0.14 mV sigma
+XMPC1   na    vbp   folda vdd   sg13_hv_pmos w=200u l=4u ng=4   $ 0.3 mV sigma, small enough for vbp to settle in 3 us
+XMPC2   out   vbp   foldb vdd   sg13_hv_pmos w=200u l=4u ng=4   $ 0.3 mV sigma, small enough for vbp to settle in 3 us
 
 * ------------------------------------------------------------------------------
 * Cascoded NMOS mirror
