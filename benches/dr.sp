@@ -4,7 +4,7 @@
 * ------------------------------------------------------------------------------
 .include circuits/hueco_bias.spice
 
-.param fref=20e6 vhold=1.4 amp=0.2
+.param fref=20e6 vhold=1.4 amp=0.2 lhold=1G
 .param ftone={fref/5} tsettle={4/ftone+2u} tstop={tsettle+2/ftone}
 .param vband1={fref >= 12.5e6 ? vdd : 0} vband0={fref < 12.5e6 && fref >= 7.8e6 ? vdd : 0}
 .csparam fref={fref} ftone={ftone} tstop={tstop} tsettle={tsettle}
@@ -31,7 +31,7 @@ Cvt     vtune 0  0.5p
 * Circuit, with vctrl held at the slave's 90-degree point
 * ------------------------------------------------------------------------------
 Xdut    vdd 0 ibias ref sig_in sig_out vtune band1 band0 hueco_bias
-Lhold   xdut.vctrl hold 1G
+Lhold   xdut.vctrl hold {lhold}
 Vhold   hold  0  {vhold}
 
 .control
@@ -63,7 +63,10 @@ noise v(xdut.so) Vsig dec 20 100k $&fref
 setplot noise2
 set vnoise = "$&onoise_total"
 
-* input amplitude for 1 % THD at so, by bisection in log
+* input amplitude for 1 % THD at so, by bisection in log, with vctrl held
+* hard: in a transient the choke would let the idle integrator drift
+setplot const
+alterparam lhold = 1n
 set alo = 0.02
 set ahi = 3.0
 set hlast = 0

@@ -27,7 +27,7 @@ Vb0     band0 0  {vband0}
 * so the probe's delay sidebands are free of intermodulation with fref.
 * h3 and h5 are the reference's harmonics relative to the fundamental, p3 and
 * p5 their phases in degrees.
-Bref    rs    0  V = 0.2*(sin(2*pi*fref*time) + h3*sin(3*2*pi*fref*time + pi*p3/180) + h5*sin(5*2*pi*fref*time + pi*p5/180))
+Bref    rs    0  V = 0.2*(sin(2*pi*fref*time) + {h3}*sin(3*2*pi*fref*time + pi*{p3}/180) + {h5}*sin(5*2*pi*fref*time + pi*{p5}/180))
 Rref    rs    ref 50
 Bsig    ss    0  V = 0.2*(time < tswitch ? sin(2*pi*fref*time) : sin(2*pi*fprobe*time))
 Rsig    ss    sig_in 50

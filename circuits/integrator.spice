@@ -31,8 +31,8 @@ XRx     rx    vss   vss   rppd w=1u l=890u                 $ 0.23 V at 1 uA
 * About 45 % of the signal current is lost in the fold resistors, so the pair
 * is set to 24 uS for an output transconductance of 12.7 uS.
 
-XMN1    folda inp   sa    vss   sg13_hv_nmos w=240u l=15u ng=8  $ matching, 0.17 mV sigma
-XMN2    foldb inn   sb    vss   sg13_hv_nmos w=240u l=15u ng=8  $ matching, 0.17 mV sigma
+XMN1    folda inp   sa    vss   sg13_hv_nmos w=120u l=10u ng=4  $ 0.29 mV sigma, about 1 pF seen by the ripple filter
+XMN2    foldb inn   sb    vss   sg13_hv_nmos w=120u l=10u ng=4  $ 0.29 mV sigma, about 1 pF seen by the ripple filter
 XRs1    sa    tail  vss   rppd w=4u l=422u                 $ gm 24 uS, linear to 0.2 V
 XRs2    sb    tail  vss   rppd w=4u l=422u                 $ gm 24 uS, linear to 0.2 V
 
@@ -57,8 +57,8 @@ XMNC2   kb    vbn   xb    vss   sg13_hv_nmos w=40u  l=4u   $ 2.4 uA, low Vdsat
 * output range, and its impact-ionization current costs 10 to 20 dB of gain.
 XMNK1   na    vbp   ka    vss   sg13_hv_nmos w=40u  l=4u   $ shield, matches the output side
 XMNK2   out   vbp   kb    vss   sg13_hv_nmos w=40u  l=4u   $ shield, few mV in triode
-XMNM1   xa    na    ra    vss   sg13_hv_nmos w=360u l=10u ng=12  $ matching, 0.21 mV sigma
-XMNM2   xb    na    rb    vss   sg13_hv_nmos w=360u l=10u ng=12  $ matching, 0.21 mV sigma
+XMNM1   xa    na    ra    vss   sg13_hv_nmos w=180u l=5u ng=6   $ 0.42 mV sigma, mirror pole near 2 MHz
+XMNM2   xb    na    rb    vss   sg13_hv_nmos w=180u l=5u ng=6   $ 0.42 mV sigma, mirror pole near 2 MHz
 XRb1    ra    vss   vss   rppd w=4u l=677u                 $ 0.1 V at 2.4 uA
 XRb2    rb    vss   vss   rppd w=4u l=677u                 $ 0.1 V at 2.4 uA
 

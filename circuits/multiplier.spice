@@ -68,7 +68,7 @@ XMB_u4   outn   byn    sb2    vss    sg13_hv_nmos w=1.9u   l=4.3u
 * ------------------------------------------------------------------------------
 XR_lp    vdd    outp   vss    rppd         w=2u     l=569u  $ 74 kOhm, 0.05 % matching
 XR_ln    vdd    outn   vss    rppd         w=2u     l=569u
-XC_rip   outp   outn   cap_cmim     w=32u    l=32u         $ 1.54 pF across, pole 700 kHz
+XC_rip   outp   outn   cap_cmim     w=25.8u  l=25.8u       $ 1 pF across, pole 700 kHz with the integrator's input
 
 * ------------------------------------------------------------------------------
 * Wiring

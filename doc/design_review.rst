@@ -108,3 +108,37 @@ below.
      - minor
      - Plan figure corrected. The first landing measures the longest run.
      - Recorded in the datasheet, section on verification.
+
+3 Cases of the second reading
+=============================
+
+Two more cases were found by reading the plan and the specification. Each was
+run on the schematic, as noted, and each is kept as a row of the project's own
+configuration or on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Dynamic range is judged at 5 and 20 MHz only. At 12.5 MHz, the bottom
+       of band 2, the overdrive is lowest for the capacitor, so the slave
+       can give about 4 dB less than at either gated point.
+     - serious
+     - Own row ``dynamic_range_band2_bottom`` at 12.5 MHz, every corner,
+       60 dB. The schematic misses it (S1_RESULT), and so does the row at 5
+       and 20 MHz. Both are on the pending list.
+     - ``dr`` bench at 12.5 MHz
+   * - S2
+     - The reference may carry each harmonic at -46 dBc, but no gated
+       tracking run has them, and the tracking budget's 0.3 % line is
+       already spent by skew and loading.
+     - serious
+     - The ``loop`` bench takes h3, h5 and their phases p3 and p5.
+       S2_RESULT
+     - S2_COVER
