@@ -129,4 +129,80 @@ capacitor and the integrator input, with a pole near 700 kHz. A folded-cascode
 OTA with rppd degeneration integrates it on 10 pF (fu about 200 kHz at typical)
 into vctrl. A two-stage Miller follower inside the loop drives vtune.
 
-RESULTS_SECTIONS
+4 Characteristics
+=================
+
+Every figure below comes from the schematic, with estimated wire loads and the
+kit's junction areas, in the whole-circuit signoff run named in section 5. The
+core is not drawn yet, so no figure comes from an extracted layout, and the
+model does not exist yet. The table gives the worst value over the corners and
+mismatch samples that each row names.
+
+RESULTS_TABLE
+
+Rows marked as missed are open and listed, with their reasons, in
+``signoff/pending``. The corners are typ (tt, 3.3 V, 27 C), slow_hot (ss,
+3.0 V, 105 C), slow_cold (ss, 3.0 V, -20 C) and fast_cold (ff, 3.6 V, -20 C),
+with the passive corners of the same side.
+
+5 Verification
+==============
+
+The benches are plain ngspice decks in ``benches/``. They are listed below with
+what they measure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 50 36
+
+   * - Bench
+     - Kind
+     - Figures
+   * - loop
+     - Whole circuit, closed loop, 50 us transient. sig_in carries fref up to
+       9 us before the end, then a probe tone at 0.8 fref.
+     - track_err_pct, lock_us, ripple_pct, power_mw
+   * - flat
+     - Slave AC response at its own 90-degree point, vctrl held
+     - flatness_db
+   * - dr
+     - Pad amplitude for 1 % THD at so, and .noise at so from 100 kHz to fref
+     - dr_db
+   * - loopgain
+     - Detector slope by two short transients, filter, integrator and V2
+       path by AC
+     - pm_deg, fc_khz
+   * - follower
+     - Follower loop gain with the section pair and 1 pF as its load
+     - pm_deg
+   * - startup
+     - Supply and bias ramp in 2 us, then lock
+     - lock_us
+   * - multiplier
+     - Two preamps and the multiplier, ports 90 degrees apart
+     - zero_err_pct, km_v_per_rad
+   * - integrator
+     - Integrator alone
+     - fu_hz, dc_gain_db, offset_mv
+
+The tracking error is 100 (f90/fref - 1), where f90 = fref/tan(-phi/2) and phi
+is the phase of so against si at fref over the last 4 us before the probe tone.
+The delay ripple is found from the probe's sidebands at fprobe +- 2 fref, with
+the amplitude-modulation part removed, as a peak-to-peak change of the
+section's time constant. The measurement scripts have unit tests on synthetic
+signals in ``tests/``.
+
+VERIFICATION_RUNS
+
+6 Layout
+========
+
+``section_pair`` is not drawn yet. Every figure of this datasheet is
+therefore from the schematic, and the extracted comparison of mo and so has
+not been run.
+
+7 Model
+=======
+
+The Python model of tracking error, control ripple and slave noise is not
+built yet, so the row ``model_agreement`` is open.
