@@ -138,7 +138,95 @@ core is not drawn yet, so no figure comes from an extracted layout, and the
 model does not exist yet. The table gives the worst value over the corners and
 mismatch samples that each row names.
 
-RESULTS_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 14 36 14
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+     - Status
+   * - tracking
+     - within +-3 %
+     - -100 %
+     - slow_hot 20 MHz, sample 3 (mismatch samples reach -9.9 % at other corners)
+     - missed
+   * - lock_time
+     - at most 40 us
+     - 50 us, not settled
+     - slow_hot 20 MHz from either rail (7.3 to 35.7 us elsewhere)
+     - missed
+   * - delay_ripple
+     - at most 0.5 %
+     - 0.073 %
+     - slow_hot 5 MHz
+     - met
+   * - gain_flatness
+     - at most 0.4 dB
+     - 0.479 dB
+     - fast_cold 5 MHz, sample 5 (0.27 dB nominal)
+     - missed
+   * - dynamic_range
+     - at least 60 dB
+     - 40.5 dB
+     - fast_cold 20 MHz
+     - missed
+   * - loop_phase_margin
+     - at least 60 deg
+     - 61.2 deg
+     - slow_cold 5 MHz, crossover 146 kHz
+     - met
+   * - follower_phase_margin
+     - at least 60 deg
+     - 94.9 deg
+     - fast_cold
+     - met
+   * - power
+     - at most 4 mW
+     - 3.05 mW
+     - typ 20 MHz
+     - met
+   * - function_typ
+     - within +-3 %
+     - +0.030 %
+     - typ 20 MHz from vss
+     - met
+   * - function
+     - within +-3 %
+     - -37.2 %
+     - slow_hot 20 MHz (within +-1.0 % elsewhere)
+     - missed
+   * - startup
+     - at most 40 us
+     - 48.2 us
+     - slow_hot 20 MHz (9.5 to 20 us elsewhere)
+     - missed
+   * - model_agreement
+     - at most 1 pp
+     - not measured
+     - model not built
+     - open
+   * - lock_40mhz (stretch)
+     - within +-3 %
+     - not measured
+     - the ripple probe at 32 MHz lies outside the all-pass range
+     - gates nothing
+   * - detector_zero
+     - within +-0.3 %
+     - -0.030 %
+     - slow_cold 5 MHz
+     - met
+   * - dynamic_range_band2_bottom
+     - at least 60 dB
+     - 39.9 dB
+     - fast_cold 12.5 MHz
+     - missed
+   * - tracking_harmonics
+     - within +-3 %
+     - -37.2 %
+     - slow_hot 20 MHz (-0.01 to +0.08 % at typ)
+     - missed
 
 Rows marked as missed are open and listed, with their reasons, in
 ``signoff/pending``. The corners are typ (tt, 3.3 V, 27 C), slow_hot (ss,
@@ -192,7 +280,36 @@ the amplitude-modulation part removed, as a peak-to-peak change of the
 section's time constant. The measurement scripts have unit tests on synthetic
 signals in ``tests/``.
 
-VERIFICATION_RUNS
+5.1 Runs
+--------
+
+The figures of section 4 come from one whole sign-off run,
+``signoff run signoff/hueco_bias.toml`` on commit cbecd93, which took 67
+minutes of wall time on 8 cores (3786 s for the rows and 222 s for the planted
+fault). Its 65 ``loop`` runs took 240 to 571 s each, 278 minutes in all. The
+longest was slow_cold at 20 MHz (571 s, eight runs sharing eight cores), far
+above the 40 to 150 s estimated before design, so a 2-core machine would need about
+four hours for the whole run.
+
+The two ends of the bands were run on their own with ``signoff sim`` while
+the design was worked, and again in the whole run, whose figures follow. At
+fast_cold and 5 MHz the loop locks from either rail in 7.5 and 10.2 us, with
+tracking errors of -0.002 and -0.001 %. At
+slow_hot and 20 MHz it does not settle within 50 us: the loop crossover there
+is 13 kHz against 47 kHz at typ and 146 kHz at slow_cold and 5 MHz, because the
+detector slope falls 3.5 times from -20 to 105 C and the converter's slope is
+lowest near the top of band 2. The reference harmonics (3rd and 5th at
+-46 dBc) were run at typ and 20 MHz with the 3rd at 0, 90, 180 and 270
+degrees. They move the tracking error by at most 0.06 percentage points, and
+180 degrees is the worst, so the own row ``tracking_harmonics`` uses it.
+
+5.2 Plots
+---------
+
+The lock transients at typ below are drawn by ``make plots`` from the loop runs
+of the same whole sign-off run (schematic).
+
+.. image:: plots/lock_typ.png
 
 6 Layout
 ========

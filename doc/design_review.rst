@@ -88,8 +88,8 @@ below.
      - serious
      - Port level about half of full switching. Reference harmonics at most
        -46 dBc.
-     - The run with worst-phase harmonics: not yet run (the ``loop`` bench
-       takes h3 and h5).
+     - Own row ``tracking_harmonics`` (case S2 below), with the 3rd and 5th
+       at -46 dBc and the worst phase found at typ.
    * - R9
      - Slow_hot, 20 MHz, from the high rail. The plan's slew figure was
        wrong and lock came to 34 to 35 us.
@@ -107,7 +107,11 @@ below.
      - The run table summed to 130 CPU-minutes, not 120.
      - minor
      - Plan figure corrected. The first landing measures the longest run.
-     - Recorded in the datasheet, section on verification.
+       The measured cost is about twice the plan's, and is still open for a
+       2-core machine.
+     - Measured by the first whole run: the longest ``loop`` run took 571 s
+       and the whole run 63 minutes on 8 cores, recorded in the datasheet,
+       section 5.1.
 
 3 Cases of the second reading
 =============================
@@ -131,7 +135,7 @@ configuration or on the pending list.
        can give about 4 dB less than at either gated point.
      - serious
      - Own row ``dynamic_range_band2_bottom`` at 12.5 MHz, every corner,
-       60 dB. The schematic misses it (S1_RESULT), and so does the row at 5
+       60 dB. The schematic misses it (39.9 to 42.5 dB at 12.5 MHz, signoff run on commit cbecd93), and so does the row at 5
        and 20 MHz. Both are on the pending list.
      - ``dr`` bench at 12.5 MHz
    * - S2
@@ -140,5 +144,10 @@ configuration or on the pending list.
        already spent by skew and loading.
      - serious
      - The ``loop`` bench takes h3, h5 and their phases p3 and p5.
-       S2_RESULT
-     - S2_COVER
+       At typ and 20 MHz the 3rd harmonic at 0, 90, 180 and 270 degrees
+       moved the tracking error by at most 0.06 percentage points, and
+       180 degrees was worst. Skew and loading limits were not tightened,
+       since the harmonics take so little.
+     - Own row ``tracking_harmonics`` at 5 and 20 MHz at every corner, with
+       the 3rd at 180 degrees. It is met except at slow_hot and 20 MHz,
+       where the loop does not lock in time with or without harmonics.

@@ -59,6 +59,38 @@ unless another corner is named.
           drains into a diode near 1 V. The two sections now agree within 0.06
           degrees at 20 MHz and 0.003 degrees at 5 MHz.
 
+1.5 Start-up held for 15 us by the integrator bias
+--------------------------------------------------
+
+:Symptom: After a supply ramp vctrl stayed near 0.2 V for 15 us before the
+          loop began to acquire.
+:Cause:   The integrator's PMOS cascodes had 10000 um2 of gate on a bias
+          node fed with about 1.5 uA, so that node took 15 us to settle.
+:Fix:     Cascodes cut to 200 um by 4 um. The bias settles in 2 us and
+          start-up at typ locks 13 to 20 us after the supply reaches 90 %.
+
+1.6 Slow_hot at 20 MHz near the top of band 2
+---------------------------------------------
+
+:Symptom: At slow_hot and 20 MHz the loop settled with a time constant of
+          10 to 15 us and had not locked after 50 us.
+:Cause:   The converter's slope falls near the headroom clamp, and 20 MHz sat
+          at 88 % of the top of band 2 at 3.0 V.
+:Fix:     Band capacitors cut by 16 %, so 20 MHz sits at 74 % of the top.
+          This was not enough, because the detector slope also falls 3.5 times
+          from -20 to 105 C: the crossover there is 13 kHz. The rows that
+          depend on it stay open (``signoff/pending``).
+
+1.7 Input stage as two core halves
+----------------------------------
+
+:Symptom: Dynamic range fell from 44 to 28 dB when ``ref_input`` was made of
+          the two square-law halves of a core with no tail.
+:Cause:   With the pad on one gate only, the square terms of the two halves do
+          not cancel, so the second harmonic grows with the signal.
+:Fix:     Returned to the tailed NMOS pair. A linear input stage for dynamic
+          range is still open.
+
 2 Detector and loop filter
 ==========================
 
@@ -99,3 +131,16 @@ unless another corner is named.
           turnaround mirrors.
 :Fix:     Preamp swing and quad overdrive raised together (ports at about half
           of full switching), tail widths resized. Km is 0.23 V/rad at 20 MHz.
+
+2.5 Loop phase margin 42 degrees at slow_cold
+---------------------------------------------
+
+:Symptom: Phase margin 42 degrees at slow_cold and 5 MHz, with the loop phase
+          at -138 degrees at a 128 kHz crossover.
+:Cause:   The integrator's input pair (240 um by 15 um, about 11 pF of gate)
+          and the 1.54 pF ripple capacitor put the ripple pole near 120 kHz,
+          not 700 kHz, and the 3600 um2 mirror added a pole near 500 kHz.
+:Fix:     Input pair 120 um by 10 um, mirror 180 um by 5 um, ripple
+          capacitor 1 pF. The margin is 61.2 degrees at the same point. The
+          integrator's offset rises to about 0.5 mV sigma by hand estimate.
+

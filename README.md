@@ -20,7 +20,26 @@ Each block is one hand-written SPICE subcircuit in `circuits/`. The datasheet, `
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from the schematic (estimated wire loads, kit junction areas), from the whole sign-off run `signoff run signoff/hueco_bias.toml` on commit cbecd93, and are copied from that run's `spec/table.md`. No figure comes from an extracted layout yet, and the model is not built yet. The verdict of that run with the present pending list is SIGNOFF OPEN: everything that fails is listed, with its reason, in `signoff/pending`.
+
+| Row | Limit | Worst | Where | Status |
+|-----|-------|-------|-------|--------|
+| tracking | within +-3 % | -100 % | slow_hot 20 MHz, sample 3 (mismatch samples reach -9.9 % elsewhere) | missed |
+| lock_time | at most 40 us | 50 us (not settled) | slow_hot 20 MHz from either rail; 7.3 to 35.7 us at every other point | missed |
+| delay_ripple | at most 0.5 % | 0.073 % | slow_hot 5 MHz | met |
+| gain_flatness | at most 0.4 dB | 0.479 dB | fast_cold 5 MHz, sample 5 | missed |
+| dynamic_range | at least 60 dB | 40.5 dB | fast_cold 20 MHz | missed |
+| loop_phase_margin | at least 60 deg | 61.2 deg | slow_cold 5 MHz | met |
+| follower_phase_margin | at least 60 deg | 94.9 deg | fast_cold | met |
+| power | at most 4 mW | 3.05 mW | typ 20 MHz | met |
+| function_typ | within +-3 % | +0.030 % | typ 20 MHz from vss | met |
+| function | within +-3 % | -37.2 % | slow_hot 20 MHz; within +-1.0 % at every other point | missed |
+| startup | at most 40 us | 48.2 us | slow_hot 20 MHz; 9.5 to 20 us elsewhere | missed |
+| model_agreement | at most 1 pp | not measured | model not built | open |
+| lock_40mhz (stretch) | within +-3 % | not measured | the ripple probe at 32 MHz falls outside the all-pass range | stretch, gates nothing |
+| detector_zero (own) | within +-0.3 % | -0.030 % | slow_cold 5 MHz | met |
+| dynamic_range_band2_bottom (own) | at least 60 dB | 39.9 dB | fast_cold 12.5 MHz | missed |
+| tracking_harmonics (own) | within +-3 % | -37.2 % | slow_hot 20 MHz; -0.01 to +0.08 % at typ | missed |
 
 ## Commands
 
