@@ -20,36 +20,36 @@ XMCda   nda  vcn  nsa  vss  sg13_hv_nmos w=8u  l=0.5u      $ cascode keeps the m
 XMNda   nsa  nda  vss  vss  sg13_hv_nmos w=8u  l=1u        $ I2 mirror, pole above 300 MHz
 
 * tap output, cascoded so that the load on tap never reaches in
-XMP1a   tc1a in   vdd  vdd  sg13_hv_pmos w=24u l=1u
+XMP1a   tc1a in   vdd  vdd  sg13_hv_pmos w=24u l=1u        $ same as XM1a
 XMQ1a   tap  vcp  tc1a tc1a sg13_hv_pmos w=24u l=1u        $ gate on its own quiet bias, not V2 or vcn
 XMC1a   tap  vcp  ns1a vss  sg13_hv_nmos w=8u  l=0.5u      $ on vcp too, since vcn feeds every other cascode
-XMN1a   ns1a nda  vss  vss  sg13_hv_nmos w=8u  l=1u
+XMN1a   ns1a nda  vss  vss  sg13_hv_nmos w=8u  l=1u        $ same as XMNda
 
 * direct output, the -1 term
-XMP2a   out  in   vdd  vdd  sg13_hv_pmos w=24u l=1u
-XMC2a   out  vcn  ns2a vss  sg13_hv_nmos w=8u  l=0.5u
-XMN2a   ns2a nda  vss  vss  sg13_hv_nmos w=8u  l=1u
+XMP2a   out  in   vdd  vdd  sg13_hv_pmos w=24u l=1u        $ same as XM1a
+XMC2a   out  vcn  ns2a vss  sg13_hv_nmos w=8u  l=0.5u      $ same as XMCda
+XMN2a   ns2a nda  vss  vss  sg13_hv_nmos w=8u  l=1u        $ same as XMNda
 
 * feed into the low-pass
-XMP3a   lp   in   vdd  vdd  sg13_hv_pmos w=24u l=1u
-XMC3a   lp   vcn  ns3a vss  sg13_hv_nmos w=8u  l=0.5u
-XMN3a   ns3a nda  vss  vss  sg13_hv_nmos w=8u  l=1u
+XMP3a   lp   in   vdd  vdd  sg13_hv_pmos w=24u l=1u        $ same as XM1a
+XMC3a   lp   vcn  ns3a vss  sg13_hv_nmos w=8u  l=0.5u      $ same as XMCda
+XMN3a   ns3a nda  vss  vss  sg13_hv_nmos w=8u  l=1u        $ same as XMNda
 
 * ------------------------------------------------------------------------------
 * Second inverter (node lp on the band capacitor)
 * ------------------------------------------------------------------------------
-XM1b    lp   lp   vdd  vdd  sg13_hv_pmos w=24u l=1u
-XM2b    ndb  v2n  lp   lp   sg13_hv_pmos w=24u l=1u
-XMCdb   ndb  vcn  nsb  vss  sg13_hv_nmos w=8u  l=0.5u
-XMNdb   nsb  ndb  vss  vss  sg13_hv_nmos w=8u  l=1u
+XM1b    lp   lp   vdd  vdd  sg13_hv_pmos w=24u l=1u        $ same as XM1a
+XM2b    ndb  v2n  lp   lp   sg13_hv_pmos w=24u l=1u        $ same as XM1a
+XMCdb   ndb  vcn  nsb  vss  sg13_hv_nmos w=8u  l=0.5u      $ same as XMCda
+XMNdb   nsb  ndb  vss  vss  sg13_hv_nmos w=8u  l=1u        $ same as XMNda
 
 * two outputs summed into out, the 2/(1 + sRC) term
-XMP1b   out  lp   vdd  vdd  sg13_hv_pmos w=24u l=1u
-XMC1b   out  vcn  ns1b vss  sg13_hv_nmos w=8u  l=0.5u
-XMN1b   ns1b ndb  vss  vss  sg13_hv_nmos w=8u  l=1u
-XMP2b   out  lp   vdd  vdd  sg13_hv_pmos w=24u l=1u
-XMC2b   out  vcn  ns2b vss  sg13_hv_nmos w=8u  l=0.5u
-XMN2b   ns2b ndb  vss  vss  sg13_hv_nmos w=8u  l=1u
+XMP1b   out  lp   vdd  vdd  sg13_hv_pmos w=24u l=1u        $ same as XM1a
+XMC1b   out  vcn  ns1b vss  sg13_hv_nmos w=8u  l=0.5u      $ same as XMCda
+XMN1b   ns1b ndb  vss  vss  sg13_hv_nmos w=8u  l=1u        $ same as XMNda
+XMP2b   out  lp   vdd  vdd  sg13_hv_pmos w=24u l=1u        $ same as XM1a
+XMC2b   out  vcn  ns2b vss  sg13_hv_nmos w=8u  l=0.5u      $ same as XMCda
+XMN2b   ns2b ndb  vss  vss  sg13_hv_nmos w=8u  l=1u        $ same as XMNda
 
 * ------------------------------------------------------------------------------
 * Band capacitor bank, referred to vdd like the core
@@ -61,7 +61,7 @@ XC1     lp   b1   cap_cmim w=29u l=29u                     $ 1.27 pF, band 1 at 
 XC0     lp   b0   cap_cmim w=36.5u l=36.5u                 $ 2.0 pF, band 0 at 5.4 pF
 XMS1    b1   band1 vdd vdd  sg13_hv_pmos w=40u l=0.45u     $ 160 ohm, under 1 % of 1/(wC) at 12 MHz
 XMS0a   b0   band1 s0  vdd  sg13_hv_pmos w=40u l=0.45u     $ two in series for band1 = band0 = 0
-XMS0b   s0   band0 vdd vdd  sg13_hv_pmos w=40u l=0.45u
+XMS0b   s0   band0 vdd vdd  sg13_hv_pmos w=40u l=0.45u     $ same as XMS1
 
 * wire estimates
 Cw_in   in   vss  10f

@@ -34,7 +34,7 @@ XMNp    vcp  vcp  vss  vss  sg13_hv_nmos w=0.5u l=4u       $ tap cascode bias, 1
 XCp     vcp  vss  cap_cmim w=26u l=26u                     $ 1 pF takes up the tap swing through Cgd
 XMPr    rg   ib   vdd  vdd  sg13_hv_pmos w=1u  l=2u        $ 2.5 uA
 XMRr2   rg   rg   r1   vss  sg13_hv_nmos w=2u  l=1u        $ core NMOS mirror at its own density
-XMRr1   r1   r1   vss  vss  sg13_hv_nmos w=2u  l=1u
+XMRr1   r1   r1   vss  vss  sg13_hv_nmos w=2u  l=1u        $ same as XMRr2
 XMcl    vdd  rg   v2n  vss  sg13_hv_nmos w=2u  l=1u        $ off until v2n falls to r1
 
 * wire estimates

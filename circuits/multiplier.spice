@@ -26,48 +26,48 @@ XMN_tb   tb     vbn    vss    vss    sg13_hv_nmos w=10u    l=4u  $ cell B 10 uA
 * coupling corner (1 MHz) and one phase lead, which keeps the lead out of the
 * balance between the two cells.
 XC_axp   xp     axp    cap_cmim     w=21.6u  l=21.6u       $ 0.70 pF onto 69 fF
-XC_axn   xn     axn    cap_cmim     w=21.6u  l=21.6u
-XC_byp   yp     byp    cap_cmim     w=21.6u  l=21.6u
-XC_byn   yn     byn    cap_cmim     w=21.6u  l=21.6u
+XC_axn   xn     axn    cap_cmim     w=21.6u  l=21.6u       $ same as XC_axp
+XC_byp   yp     byp    cap_cmim     w=21.6u  l=21.6u       $ same as XC_axp
+XC_byn   yn     byn    cap_cmim     w=21.6u  l=21.6u       $ same as XC_axp
 XC_ayp   yp     ayp    cap_cmim     w=21.85u l=21.85u      $ 0.72 pF onto 50 fF
-XC_ayn   yn     ayn    cap_cmim     w=21.85u l=21.85u
-XC_bxp   xp     bxp    cap_cmim     w=21.85u l=21.85u
-XC_bxn   xn     bxn    cap_cmim     w=21.85u l=21.85u
+XC_ayn   yn     ayn    cap_cmim     w=21.85u l=21.85u      $ same as XC_ayp
+XC_bxp   xp     bxp    cap_cmim     w=21.85u l=21.85u      $ same as XC_ayp
+XC_bxn   xn     bxn    cap_cmim     w=21.85u l=21.85u      $ same as XC_ayp
 
 XR_axp   axp    vu     vss    rppd         w=0.5u   l=385u  $ 200 kOhm, 18 fF at the gate
-XR_axn   axn    vu     vss    rppd         w=0.5u   l=385u
-XR_byp   byp    vu     vss    rppd         w=0.5u   l=385u
-XR_byn   byn    vu     vss    rppd         w=0.5u   l=385u
-XR_ayp   ayp    vl     vss    rppd         w=0.5u   l=385u
-XR_ayn   ayn    vl     vss    rppd         w=0.5u   l=385u
-XR_bxp   bxp    vl     vss    rppd         w=0.5u   l=385u
-XR_bxn   bxn    vl     vss    rppd         w=0.5u   l=385u
+XR_axn   axn    vu     vss    rppd         w=0.5u   l=385u  $ same as XR_axp
+XR_byp   byp    vu     vss    rppd         w=0.5u   l=385u  $ same as XR_axp
+XR_byn   byn    vu     vss    rppd         w=0.5u   l=385u  $ same as XR_axp
+XR_ayp   ayp    vl     vss    rppd         w=0.5u   l=385u  $ same as XR_axp
+XR_ayn   ayn    vl     vss    rppd         w=0.5u   l=385u  $ same as XR_axp
+XR_bxp   bxp    vl     vss    rppd         w=0.5u   l=385u  $ same as XR_axp
+XR_bxn   bxn    vl     vss    rppd         w=0.5u   l=385u  $ same as XR_axp
 
 * ------------------------------------------------------------------------------
 * Cell A, x on the quad
 * ------------------------------------------------------------------------------
 XMA_l1   sa1    ayp    ta     vss    sg13_hv_nmos w=3u     l=3.3u  $ Veff 0.36 V at 5 uA
-XMA_l2   sa2    ayn    ta     vss    sg13_hv_nmos w=3u     l=3.3u
+XMA_l2   sa2    ayn    ta     vss    sg13_hv_nmos w=3u     l=3.3u  $ same as XMA_l1
 XMA_u1   outn   axp    sa1    vss    sg13_hv_nmos w=1.9u   l=4.3u  $ Veff 0.36 V at 2.5 uA, 8.2 um2
-XMA_u2   outp   axn    sa1    vss    sg13_hv_nmos w=1.9u   l=4.3u
-XMA_u3   outp   axp    sa2    vss    sg13_hv_nmos w=1.9u   l=4.3u
-XMA_u4   outn   axn    sa2    vss    sg13_hv_nmos w=1.9u   l=4.3u
+XMA_u2   outp   axn    sa1    vss    sg13_hv_nmos w=1.9u   l=4.3u  $ same as XMA_u1
+XMA_u3   outp   axp    sa2    vss    sg13_hv_nmos w=1.9u   l=4.3u  $ same as XMA_u1
+XMA_u4   outn   axn    sa2    vss    sg13_hv_nmos w=1.9u   l=4.3u  $ same as XMA_u1
 
 * ------------------------------------------------------------------------------
 * Cell B, y on the quad
 * ------------------------------------------------------------------------------
-XMB_l1   sb1    bxp    tb     vss    sg13_hv_nmos w=3u     l=3.3u
-XMB_l2   sb2    bxn    tb     vss    sg13_hv_nmos w=3u     l=3.3u
-XMB_u1   outn   byp    sb1    vss    sg13_hv_nmos w=1.9u   l=4.3u
-XMB_u2   outp   byn    sb1    vss    sg13_hv_nmos w=1.9u   l=4.3u
-XMB_u3   outp   byp    sb2    vss    sg13_hv_nmos w=1.9u   l=4.3u
-XMB_u4   outn   byn    sb2    vss    sg13_hv_nmos w=1.9u   l=4.3u
+XMB_l1   sb1    bxp    tb     vss    sg13_hv_nmos w=3u     l=3.3u  $ same as XMA_l1
+XMB_l2   sb2    bxn    tb     vss    sg13_hv_nmos w=3u     l=3.3u  $ same as XMA_l1
+XMB_u1   outn   byp    sb1    vss    sg13_hv_nmos w=1.9u   l=4.3u  $ same as XMA_u1
+XMB_u2   outp   byn    sb1    vss    sg13_hv_nmos w=1.9u   l=4.3u  $ same as XMA_u1
+XMB_u3   outp   byp    sb2    vss    sg13_hv_nmos w=1.9u   l=4.3u  $ same as XMA_u1
+XMB_u4   outn   byn    sb2    vss    sg13_hv_nmos w=1.9u   l=4.3u  $ same as XMA_u1
 
 * ------------------------------------------------------------------------------
 * Loads and ripple filter
 * ------------------------------------------------------------------------------
 XR_lp    vdd    outp   vss    rppd         w=2u     l=569u  $ 74 kOhm, 0.05 % matching
-XR_ln    vdd    outn   vss    rppd         w=2u     l=569u
+XR_ln    vdd    outn   vss    rppd         w=2u     l=569u  $ same as XR_lp
 XC_rip   outp   outn   cap_cmim     w=25.8u  l=25.8u       $ 1 pF across, pole 700 kHz with the integrator's input
 
 * ------------------------------------------------------------------------------

@@ -27,9 +27,9 @@ XC_lp    lp     vss    cap_cmim     w=19u   l=19u          $ 0.54 pF, corner 1 M
 * First stage
 * ------------------------------------------------------------------------------
 XM_in    d1n    in     tail1  vss    sg13_hv_nmos w=5u    l=0.5u  $ gm 85 uS at 5 uA, Cgd 1.5 fF
-XM_lp    d1p    lp     tail1  vss    sg13_hv_nmos w=5u    l=0.5u
+XM_lp    d1p    lp     tail1  vss    sg13_hv_nmos w=5u    l=0.5u  $ same as XM_in
 XR_1n    vdd    d1n    vss    rppd         w=0.5u  l=131u  $ 68 kOhm, gain 4.6, pole 90 MHz
-XR_1p    vdd    d1p    vss    rppd         w=0.5u  l=131u
+XR_1p    vdd    d1p    vss    rppd         w=0.5u  l=131u  $ same as XR_1n
 
 * ------------------------------------------------------------------------------
 * Second stage
@@ -37,9 +37,9 @@ XR_1p    vdd    d1p    vss    rppd         w=0.5u  l=131u
 * The port swing is bounded by the load drop (0.29 V a side), so the stage is
 * run at 11 uA a side to keep the 0.27 V port level out of hard limiting.
 XM_2n    outn   d1p    tail2  vss    sg13_hv_nmos w=12u   l=0.5u  $ gm 190 uS at 11 uA
-XM_2p    outp   d1n    tail2  vss    sg13_hv_nmos w=12u   l=0.5u
+XM_2p    outp   d1n    tail2  vss    sg13_hv_nmos w=12u   l=0.5u  $ same as XM_2n
 XR_2n    vdd    outn   vss    rppd         w=1u    l=100u  $ 26 kOhm, gain 3.9, pole 47 MHz
-XR_2p    vdd    outp   vss    rppd         w=1u    l=100u
+XR_2p    vdd    outp   vss    rppd         w=1u    l=100u  $ same as XR_2n
 
 * ------------------------------------------------------------------------------
 * Wiring

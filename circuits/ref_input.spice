@@ -15,11 +15,11 @@
 XCc     pad  ga   cap_cmim w=18u l=18u                     $ 0.5 pF, with Cg gives pad/5
 XCg     ga   vss  cap_cmim w=36u l=36u                     $ 2 pF
 XCcb    gb   vss  cap_cmim w=18u l=18u                     $ same divider load on the quiet side
-XCgb    gb   vss  cap_cmim w=36u l=36u
+XCgb    gb   vss  cap_cmim w=36u l=36u                     $ same as XCg
 XRa     ga   vcm  vss  rppd w=0.5u l=385u                  $ 200 k, input corner 320 kHz
-XRb     gb   vcm  vss  rppd w=0.5u l=385u
+XRb     gb   vcm  vss  rppd w=0.5u l=385u                  $ same as XRa
 XRt     vdd  vcm  vss  rppd w=0.5u l=640u                  $ vcm at half supply, 5 uA
-XRl     vcm  vss  vss  rppd w=0.5u l=640u
+XRl     vcm  vss  vss  rppd w=0.5u l=640u                  $ same as XRt
 XCv     vcm  vss  cap_cmim w=26u l=26u                     $ 1 pF against supply noise
 
 * ------------------------------------------------------------------------------
@@ -27,15 +27,15 @@ XCv     vcm  vss  cap_cmim w=26u l=26u                     $ 1 pF against supply
 * ------------------------------------------------------------------------------
 XMPt    nt   mid  vdd  vdd  sg13_hv_pmos w=24u l=1u        $ Itune, same Vgs as the replica
 XMNt    nt   nt   vss  vss  sg13_hv_nmos w=8u  l=1u        $ Vov 0.15 V keeps the tail saturated
-XMNtc   tail nt   vss  vss  sg13_hv_nmos w=8u  l=1u
+XMNtc   tail nt   vss  vss  sg13_hv_nmos w=8u  l=1u        $ same as XMNt
 
 * ------------------------------------------------------------------------------
 * Pair and output mirror
 * ------------------------------------------------------------------------------
 XMNa    na   ga   tail vss  sg13_hv_nmos w=10u l=1u        $ gm of the section's 1/(2R) at half the core current
-XMNb    out  gb   tail vss  sg13_hv_nmos w=10u l=1u
+XMNb    out  gb   tail vss  sg13_hv_nmos w=10u l=1u        $ same as XMNa
 XMPd    na   na   vdd  vdd  sg13_hv_pmos w=12u l=1u        $ half the core at half its current
-XMPo    out  na   vdd  vdd  sg13_hv_pmos w=12u l=1u
+XMPo    out  na   vdd  vdd  sg13_hv_pmos w=12u l=1u        $ same as XMPd
 
 * wire estimates
 Cw_ga   ga   vss  5f

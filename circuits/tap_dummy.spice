@@ -9,13 +9,13 @@
 
 .subckt tap_dummy vdd vss in v2n vcn
 
-XM1     in   in   vdd  vdd  sg13_hv_pmos w=24u l=1u
-XM2     nd   v2n  in   in   sg13_hv_pmos w=24u l=1u
-XMCd    nd   vcn  ns   vss  sg13_hv_nmos w=8u  l=0.5u
-XMNd    ns   nd   vss  vss  sg13_hv_nmos w=8u  l=1u
-XMP1    vdd  in   vdd  vdd  sg13_hv_pmos w=16u l=1u
-XMP2    vdd  in   vdd  vdd  sg13_hv_pmos w=16u l=1u
-XMP3    vdd  in   vdd  vdd  sg13_hv_pmos w=16u l=1u
+XM1     in   in   vdd  vdd  sg13_hv_pmos w=24u l=1u        $ the section's core device
+XM2     nd   v2n  in   in   sg13_hv_pmos w=24u l=1u        $ same as XM1
+XMCd    nd   vcn  ns   vss  sg13_hv_nmos w=8u  l=0.5u      $ the section's mirror cascode
+XMNd    ns   nd   vss  vss  sg13_hv_nmos w=8u  l=1u        $ the section's I2 mirror
+XMP1    vdd  in   vdd  vdd  sg13_hv_pmos w=16u l=1u        $ gate charge of a saturated 24 um copy
+XMP2    vdd  in   vdd  vdd  sg13_hv_pmos w=16u l=1u        $ same as XMP1
+XMP3    vdd  in   vdd  vdd  sg13_hv_pmos w=16u l=1u        $ same as XMP1
 
 Cw_in   in   vss  10f                                      $ wire estimate
 
