@@ -20,7 +20,7 @@ Each block is one hand-written SPICE subcircuit in `circuits/`. The datasheet, `
 
 ## Results
 
-All figures below come from the schematic (estimated wire loads, kit junction areas), from the whole sign-off run `signoff run signoff/hueco_bias.toml` on commit cbecd93, and are copied from that run's `spec/table.md`. No figure comes from an extracted layout yet, and the model is not built yet. The verdict of that run with the present pending list is SIGNOFF OPEN: everything that fails is listed, with its reason, in `signoff/pending`.
+All figures below come from the schematic (estimated wire loads, kit junction areas), from the whole sign-off run `signoff run signoff/hueco_bias.toml` on commit cbecd93, and are summarized from that run's `spec/table.md`. No figure comes from an extracted layout yet, and the model is not built yet. `.ci/run` on a clean clone of commit dc3f2aa, which has the same circuits and benches, gave the same figures and ended SIGNOFF OPEN (exit 0) in 62 minutes on 8 cores: everything that fails is listed, with its reason, in `signoff/pending`.
 
 | Row | Limit | Worst | Where | Status |
 |-----|-------|-------|-------|--------|
