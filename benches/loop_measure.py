@@ -20,6 +20,8 @@ SETTLE_SPAN       = 5e-6     # s, ending at tstop
 LOCK_BAND         = 0.01     # of the final vctrl
 POINTS_PER_PERIOD = 64       # of the highest tone in a DFT
 CYCLE_TOLERANCE   = 1e-3     # cycles, for whole-period windows
+STEP_BEFORE_SPAN  = 1e-6     # s, ending at the step
+STEP_MIN_V        = 1e-3     # V, least vctrl step to judge
 
 
 class MeasureError(Exception):
@@ -236,6 +238,21 @@ def ripple(data, fref, fprobe, tstop):
     return 100.0 * 2.0 * beta / lag
 
 
+# Overshoot of vctrl after a step of fref, against the step's final size.
+# The level before the step is the mean of the span just before it.
+def step_overshoot(data, tstep, tstop):
+    time, vctrl = data["time"], data["vctrl"]
+    check_window(time, tstep - STEP_BEFORE_SPAN, tstop, "step")
+    before = window_mean(time, vctrl, tstep - STEP_BEFORE_SPAN, tstep)
+    final = window_mean(time, vctrl, tstop - SETTLE_SPAN, tstop)
+    size = final - before
+    if abs(size) < STEP_MIN_V:
+        raise MeasureError(f"vctrl moved {size * 1e3:.3f} mV after the step, too little to judge")
+    after = vctrl[(time > tstep) & (time <= tstop)]
+    peak = after.max() if size > 0 else after.min()
+    return 100.0 * max(0.0, (peak - final) / size)
+
+
 def power(data, vdd, tstop):
     check_window(data["time"], tstop - SETTLE_SPAN, tstop, "power")
     return vdd * window_mean(data["time"], data["isupply"], tstop - SETTLE_SPAN, tstop) * 1e3
@@ -264,6 +281,8 @@ def measure(folder):
         "ripple_pct":    ripple(data, values["fref"], values["fprobe"], values["tstop"]),
         "power_mw":      power(data, values["vdd"], values["tstop"]),
     }
+    if values.get("fstep", 0.0) != 0.0:
+        figures["step_overshoot_pct"] = step_overshoot(data, values["tstep"], values["tstop"])
     for name, value in figures.items():
         if not math.isfinite(value):
             raise MeasureError(f"{name} is not finite")

@@ -273,3 +273,42 @@ def test_garbled_parameter_line(tmp_path):
 def test_data_too_short(tmp_path, start, stop):
     write_run(tmp_path, *make_run(time_axis(start=start, stop=stop)))
     assert_fails(tmp_path)
+
+
+# ------------------------------------------------------------------------------
+# Step response
+# ------------------------------------------------------------------------------
+
+def second_order_step(time, tstep, size, zeta, fn):
+    wn = 2 * np.pi * fn
+    wd = wn * np.sqrt(1 - zeta ** 2)
+    t = np.clip(time - tstep, 0.0, None)
+    response = 1 - np.exp(-zeta * wn * t) * (np.cos(wd * t) + zeta / np.sqrt(1 - zeta ** 2) * np.sin(wd * t))
+    return VFINAL + size * response
+
+
+@pytest.mark.parametrize("size", [0.02, -0.02])
+@pytest.mark.parametrize("zeta", [0.3, 0.6])
+def test_step_overshoot(tmp_path, size, zeta):
+    time = time_axis()
+    tstep = 10e-6
+    parameters, columns = make_run(time, vctrl=second_order_step(time, tstep, size, zeta, 200e3))
+    parameters.update({"fstep": 0.01, "tstep": tstep})
+    result, figures = measure(write_run(tmp_path, parameters, columns))
+    assert result.returncode == 0, result.stderr
+    expected = 100 * np.exp(-zeta * np.pi / np.sqrt(1 - zeta ** 2))
+    assert figures["step_overshoot_pct"] == pytest.approx(expected, rel=0.02)
+
+
+def test_no_step_no_overshoot_figure(tmp_path):
+    parameters, columns = make_run(time_axis())
+    parameters.update({"fstep": 0.0, "tstep": 10e-6})
+    figures = figures_of(tmp_path, parameters, columns)
+    assert "step_overshoot_pct" not in figures
+
+
+def test_step_too_small_fails(tmp_path):
+    time = time_axis()
+    parameters, columns = make_run(time, vctrl=second_order_step(time, 10e-6, 1e-4, 0.5, 200e3))
+    parameters.update({"fstep": 0.01, "tstep": 10e-6})
+    assert_fails(write_run(tmp_path, parameters, columns))
