@@ -7,7 +7,7 @@ SIGNOFF  ?= signoff
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER   ?= typ
 
-.PHONY: all test unit signoff loop pending plots clean
+.PHONY: all test unit signoff loop pending plots tables crossings step clean
 
 all: test
 
@@ -36,6 +36,71 @@ pending:
 
 loop:
 	$(SIGNOFF) sim signoff/hueco_bias.toml loop --corner $(CORNER) --samples 0 --at fref=20e6,vstart=0
+
+# A fref step of 1 % in the locked loop, against the loopgain bench's margin.
+step:
+	$(SIGNOFF) sim signoff/hueco_bias.toml loop -j 1 --corner $(CORNER) --samples 0 \
+	  --at fref=20e6 --at fstep=0.01 --out build/step/loop
+	$(SIGNOFF) sim signoff/hueco_bias.toml loopgain -j 1 --corner $(CORNER) \
+	  --at fref=20e6 --out build/step/loopgain
+
+# ------------------------------------------------------------------------------
+# Contribution tables, design runs outside CI
+# ------------------------------------------------------------------------------
+# Each table reruns the nominal bench once per device with 1 mV on its gate.
+TABLES       := build/tables
+CONTRIBUTION := $(PYTHON) tools/contribution.py --jobs 2
+
+tables: doc/contributions/pair_fast_cold_5mhz.txt doc/contributions/pair_typ_20mhz.txt \
+        doc/contributions/detector_fast_cold_5mhz.txt doc/contributions/detector_typ_20mhz.txt
+
+doc/contributions/%_fast_cold_5mhz.txt: TCORNER := fast_cold
+doc/contributions/%_fast_cold_5mhz.txt: TFREF   := 5e6
+doc/contributions/%_typ_20mhz.txt:      TCORNER := typ
+doc/contributions/%_typ_20mhz.txt:      TFREF   := 20e6
+
+doc/contributions/pair_%.txt:
+	@mkdir -p doc/contributions
+	$(SIGNOFF) sim signoff/hueco_bias.toml pair -j 1 --corner $(TCORNER) --samples 0 \
+	  --at fref=$(TFREF) --out $(TABLES)/pair_$*
+	$(CONTRIBUTION) $$(ls -d $(TABLES)/pair_$*/spec/pair/*/) --figure pair_err_pct \
+	  --under xdut.xpair --under xdut.xpre --under xdut.xsig --param trim=0 --fix vhold_v=vhold \
+	  --out $(TABLES)/pair_$*/contribution --table $@ \
+	  --title "Section pair, $*, nominal schematic (pair bench, tools/contribution.py)"
+
+doc/contributions/detector_%.txt:
+	@mkdir -p doc/contributions
+	$(SIGNOFF) sim signoff/hueco_bias.toml multiplier -j 1 --corner $(TCORNER) --samples 0 \
+	  --at fref=$(TFREF) --out $(TABLES)/detector_$*
+	$(CONTRIBUTION) $$(ls -d $(TABLES)/detector_$*/spec/multiplier/*/) --figure zero_err_pct \
+	  --under xpx --under xpy --under xmul --under xint \
+	  --out $(TABLES)/detector_$*/contribution --table $@ \
+	  --title "Detector, $*, nominal schematic (multiplier bench, tools/contribution.py)"
+
+# ------------------------------------------------------------------------------
+# Crossings of the corner ranges, design runs outside CI
+# ------------------------------------------------------------------------------
+CROSSINGS := slow_cold_high:ss:wcs:-20:3.6 fast_hot_low:ff:bcs:105:3.0 \
+             slow_mos_fast_passives:ss:bcs:105:3.0 fast_mos_slow_passives:ff:wcs:-20:3.6
+CROSSING_BENCHES := pair:fref=5e6 multiplier:fref=20e6 integrator:fref=20e6 follower:fref=20e6 \
+                    refpath:fref=20e6 bias_startup:fref=20e6
+
+crossings:
+	@mkdir -p doc/results
+	@echo "# make crossings: tools/crossing.py on a typ run of each bench, schematic" > doc/results/crossings.txt
+	@for bench in $(CROSSING_BENCHES); do \
+	  name=$${bench%%:*}; at=$${bench#*:}; \
+	  $(SIGNOFF) sim signoff/hueco_bias.toml $$name -j 1 --corner typ --samples 0 --at $$at \
+	    --out build/crossings/$$name > /dev/null || echo "$$name typ run failed" >> doc/results/crossings.txt; \
+	  run=$$(ls -d build/crossings/$$name/spec/$$name/*/ | head -1); \
+	  for crossing in $(CROSSINGS); do \
+	    set -- $$(echo $$crossing | tr ':' ' '); \
+	    $(PYTHON) tools/crossing.py $$run --name "$$name $$1" --process $$2 --passives $$3 \
+	      --temp=$$4 --vdd $$5 >> doc/results/crossings.txt 2>&1 \
+	      || echo "$$name $$1 failed" >> doc/results/crossings.txt; \
+	  done; \
+	done
+	@cat doc/results/crossings.txt
 
 # The plots are drawn from the loop runs of the last whole signoff run.
 RUNS := build/signoff/hueco_bias/spec/loop

@@ -5,10 +5,12 @@
 .include circuits/hueco_bias.spice
 
 .param fref=20e6 vhold=1.4 amp=0.2 lhold=1G
-.param ftone={fref/5} tsettle={4/ftone+2u} tstop={tsettle+2/ftone}
-.param vband1={fref >= 12.5e6 ? vdd : 0} vband0={fref < 12.5e6 && fref >= 7.8e6 ? vdd : 0}
+.param ftone={fref/5} tsettle={1u+1/ftone} tstop={tsettle+3/ftone}
+.param vband1={fref > 8.2e6 ? vdd : 0} vband0={(fref > 13e6 || (fref > 5.2e6 && fref <= 8.2e6)) ? vdd : 0}
 .csparam fref={fref} ftone={ftone} tstop={tstop} tsettle={tsettle}
-.option method=gear reltol=1e-4
+* Without rshunt every operating point failed gmin and source stepping and fell
+* back to a transient one of about a minute.
+.option method=gear reltol=1e-4 rshunt=1e12
 
 * ------------------------------------------------------------------------------
 * Supplies, bias and sources
@@ -56,25 +58,28 @@ repeat 16
 end
 let mid = ($lo + $hi)/2
 alterparam vhold = $&mid
-reset
 
-* noise at so from 100 kHz to fref
-noise v(xdut.so) Vsig dec 20 100k $&fref
+* noise at so from 100 kHz to fref, vctrl held hard: with no reference tone in
+* the linearized circuit, noise at mi would cross the multiplier at baseband,
+* where a running detector moves it up to fref
+alterparam lhold = 1n
+reset
+noise v(xdut.so) Vsig dec 20 100k $&fref 1
 setplot noise2
 set vnoise = "$&onoise_total"
+print all > dr_noise.txt
 
-* input amplitude for 1 % THD at so, by bisection in log, with vctrl held
+* input amplitude for 1 % THD at so, by bisection in log, vctrl still held
 * hard: in a transient the choke would let the idle integrator drift
 setplot const
-alterparam lhold = 1n
-set alo = 0.02
+set alo = 0.3
 set ahi = 3.0
 set hlast = 0
-repeat 9
+repeat 5
   let amid = sqrt($alo*$ahi)
   alterparam amp = $&amid
   reset
-  tran 2n $&tstop $&tsettle
+  tran 1n $&tstop $&tsettle 1n
   linearize v(xdut.so)
   let y = v(xdut.so) - mean(v(xdut.so))
   let w = 2*pi*const.ftone*time
@@ -96,7 +101,10 @@ repeat 9
 end
 let dr = 20*log10($hlast/sqrt(2)/$vnoise)
 let noise_uv = $vnoise*1e6
-echo "thd_amp_v = $alo"
+let so_mv = $hlast*1000
+let sig_mv = $alo*1000
+echo "sig_peak_mv = $&sig_mv"
+echo "so_peak_mv = $&so_mv"
 echo "noise_uv = $&noise_uv"
 echo "dr_db = $&dr"
 .endc

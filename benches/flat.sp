@@ -5,7 +5,7 @@
 .include circuits/hueco_bias.spice
 
 .param fref=20e6 vhold=1.4
-.param vband1={fref >= 12.5e6 ? vdd : 0} vband0={fref < 12.5e6 && fref >= 7.8e6 ? vdd : 0}
+.param vband1={fref > 8.2e6 ? vdd : 0} vband0={(fref > 13e6 || (fref > 5.2e6 && fref <= 8.2e6)) ? vdd : 0}
 .csparam fref={fref}
 
 * ------------------------------------------------------------------------------
@@ -34,12 +34,29 @@ Xdut    vdd 0 ibias ref sig_in sig_out vtune band1 band0 hueco_bias
 Lhold   xdut.vctrl hold 1G
 Vhold   hold  0  {vhold}
 
+* In band 3 every off bottom plate of the band banks is held by junctions
+* alone, and the operating point failed in one typ sample at 20 MHz. A shunt
+* of 1 TOhm on every node lets it converge and is far below any node's
+* conductance at fref.
+.option rshunt=1e12
+
 .control
-* trim vhold so that the slave is at 90 degrees at fref
-set lo = 0.4
-set hi = 2.8
-repeat 16
-  let mid = ($lo + $hi)/2
+* trim vhold so that the slave is at 90 degrees at fref: bisection until both
+* signs are seen, then false-position steps (Illinois)
+let vlo = 0.4
+let vhi = 2.8
+let elo = 0
+let ehi = 0
+let known = 0
+let side = 0
+let mid = 1.4
+let count = 0
+while count < 14
+  if known = 3
+    let mid = vlo - elo*(vhi - vlo)/(ehi - elo)
+  else
+    let mid = (vlo + vhi)/2
+  end
   alterparam vhold = $&mid
   reset
   ac lin 1 $&fref $&fref
@@ -47,14 +64,39 @@ repeat 16
   if ph > 0
     let ph = ph - 2*pi
   end
-  if ph < -pi/2
-    set lo = "$&mid"
-  else
-    set hi = "$&mid"
-  end
+  set ph = "$&ph"
   destroy
+  let emid = $&fref/tan(-$ph/2) - $&fref
+  if abs(emid) < 1e-3*$&fref
+    break
+  end
+  if emid > 0
+    let vhi = mid
+    let ehi = emid
+    if side = 1
+      let elo = elo/2
+    end
+    let side = 1
+    if known < 2
+      let known = known + 2
+    end
+  else
+    let vlo = mid
+    let elo = emid
+    if side = -1
+      let ehi = ehi/2
+    end
+    let side = -1
+    if known = 0
+      let known = 1
+    end
+    if known = 2
+      let known = 3
+    end
+  end
+  let count = count + 1
 end
-let mid = ($lo + $hi)/2
+
 alterparam vhold = $&mid
 reset
 ac dec 50 10k $&fref

@@ -4,11 +4,11 @@
 * ------------------------------------------------------------------------------
 .include circuits/hueco_bias.spice
 
-.param fref=20e6 vstart=0 h3=0 h5=0 p3=0 p5=0
-.param fprobe={0.8*fref} tstop=50u tswitch={tstop-9u} tmax={1/(25*fref)}
-.param vband1={fref >= 12.5e6 ? vdd : 0} vband0={fref < 12.5e6 && fref >= 7.8e6 ? vdd : 0}
+.param fref=20e6 vstart=-1 h3=0 h5=0 p3=0 p5=0 fstep=0 tstep=6u aref=0.2 vinit=1.4 rhold=1
+.param fprobe={0.8*fref} tstop={vstart < 0 ? 20u : 45u} tswitch={tstop-9u} tmax={1/(25*fref)}
+.param vband1={fref > 8.2e6 ? vdd : 0} vband0={(fref > 13e6 || (fref > 5.2e6 && fref <= 8.2e6)) ? vdd : 0}
 .option method=gear reltol=1e-4
-.csparam fref={fref} fprobe={fprobe} tstop={tstop} tswitch={tswitch} vsupply={vdd} tmax={tmax}
+.csparam fstep={fstep} tstep={tstep} vstart={vstart} fref={fref} fprobe={fprobe} tstop={tstop} tswitch={tswitch} vsupply={vdd} tmax={tmax}
 
 * ------------------------------------------------------------------------------
 * Supplies and bias
@@ -26,8 +26,10 @@ Vb0     band0 0  {vband0}
 * The signal tone switches to the probe at tswitch, after the tracking window,
 * so the probe's delay sidebands are free of intermodulation with fref.
 * h3 and h5 are the reference's harmonics relative to the fundamental, p3 and
-* p5 their phases in degrees.
-Bref    rs    0  V = 0.2*(sin(2*pi*fref*time) + {h3}*sin(3*2*pi*fref*time + pi*{p3}/180) + {h5}*sin(5*2*pi*fref*time + pi*{p5}/180))
+* p5 their phases in degrees. fstep steps the reference frequency by that
+* share at tstep, with its phase continuous, for the loop's step response.
+Bref    rsb   0  V = {aref}*(sin(2*pi*fref*time + {2*pi*fref*fstep}*max(time - {tstep}, 0)) + {h3}*sin(3*2*pi*fref*time + pi*{p3}/180) + {h5}*sin(5*2*pi*fref*time + pi*{p5}/180))
+Vrefac  rs    rsb dc 0 ac 0.2                              $ AC drive for the trim search only
 Rref    rs    ref 50
 Bsig    ss    0  V = 0.2*(time < tswitch ? sin(2*pi*fref*time) : sin(2*pi*fprobe*time))
 Rsig    ss    sig_in 50
@@ -39,9 +41,73 @@ Cvt     vtune 0  0.5p                                     $ routing to further s
 * Circuit
 * ------------------------------------------------------------------------------
 Xdut    vdd 0 ibias ref sig_in sig_out vtune band1 band0 hueco_bias
-.ic v(xdut.vctrl)={vstart*vdd}
+.ic v(xdut.vctrl)={vstart < 0 ? vinit : vstart*vdd}
+
+* ------------------------------------------------------------------------------
+* Hold for the trim search
+* ------------------------------------------------------------------------------
+* The choke holds vctrl at DC during the AC trim and is open at fref. For the
+* transient its resistor is raised to 1 Pohm, so that it no longer loads vctrl.
+Lhold   xdut.vctrl hl 1G
+Rhold   hl    hold {rhold}
+Vhold   hold  0  {vinit}
 
 .control
+* trim search: master at 90 degrees, when the run starts from lock
+* The master's 90-degree frequency is nearly linear in vctrl, so a secant
+* search on f90 = fref / tan(-phase/2) needs few operating points, and each
+* of them costs seconds of gmin stepping here. A phase beyond -180 degrees
+* counts as f90 = fref/10, which still drives the search upward.
+if vstart < 0
+  let vnext = 0.4*vsupply
+  set vp = "$&vnext"
+  set va = 0
+  set fa = 0
+  set vb = 0
+  set fb = 0
+  set count = 0
+  repeat 7
+    alter vhold dc = $vp
+    ac lin 1 $&fref $&fref
+    let ph = cphase(v(xdut.mo)/v(xdut.mi))
+    if ph > 0
+      let ph = ph - 2*pi
+    end
+    let fp = fref/10
+    if ph > -pi
+      let fp = fref/tan(-ph/2)
+    end
+    set fp = "$&fp"
+    destroy
+    set va = "$vb"
+    set fa = "$fb"
+    set vb = "$vp"
+    set fb = "$fp"
+    let vnext = 0.5*vsupply
+    if $count > 0
+      let vnext = $vb + 0.2
+      if abs($fb - $fa) > 1e-6*fref
+        let vnext = $vb + (fref - $fb)*($vb - $va)/($fb - $fa)
+      end
+    end
+    if vnext < 0.1
+      let vnext = 0.1
+    end
+    if vnext > vsupply - 0.1
+      let vnext = vsupply - 0.1
+    end
+    set vp = "$&vnext"
+    let count = $count + 1
+    set count = "$&count"
+  end
+  let ferr = 100*($fb/fref - 1)
+  echo "vtrim_v = $vp"
+  echo "trim_err_pct = $&ferr"
+  alterparam vinit = $vp
+end
+alterparam rhold = 1e15
+reset
+
 save v(xdut.si) v(xdut.so) v(xdut.vctrl) i(vdd)
 tran $&tmax $&tstop 0 $&tmax
 let si = v(xdut.si)
@@ -56,5 +122,7 @@ echo "fprobe $&fprobe" >> loop.par
 echo "tswitch $&tswitch" >> loop.par
 echo "tstop $&tstop" >> loop.par
 echo "vdd $&vsupply" >> loop.par
+echo "fstep $&fstep" >> loop.par
+echo "tstep $&tstep" >> loop.par
 .endc
 .end

@@ -1,18 +1,17 @@
 * hueco-bias tuning-loop gain and phase margin
 * ------------------------------------------------------------------------------
-* loopgain.sp   detector slope by transient, filter and V2 path by AC
+* loopgain.sp   detector slope by transient, integrator and V2 path by AC
 * ------------------------------------------------------------------------------
 * The loop gain is the detector's DC slope dVd/dvctrl, found from two short
-* transients with vctrl held either side of lock, times the AC shapes of the
-* paths that the slope lumps together: the ripple filter seen from the
-* multiplier's output current, the integrator, and vtune through the follower
-* and the converter to V2 (v2nm). The master's own phase response is faster
-* than fref and is not included.
+* transients with vctrl held either side of lock, times the shapes of the
+* paths that the slope lumps together: the ripple filter, the integrator, and
+* vtune through the follower and the converter to the master's V2. The
+* master's own phase response is faster than fref and is not included.
 .include circuits/hueco_bias.spice
 
-.param fref=20e6 vhold=1.4 lhold=1G
-.param vband1={fref >= 12.5e6 ? vdd : 0} vband0={fref < 12.5e6 && fref >= 7.8e6 ? vdd : 0}
-.csparam fref={fref}
+.param fref=20e6 vhold=1.4 lhold=1G fripple=700k
+.param vband1={fref > 8.2e6 ? vdd : 0} vband0={(fref > 13e6 || (fref > 5.2e6 && fref <= 8.2e6)) ? vdd : 0}
+.csparam fref={fref} vsupply={vdd} fripple={fripple}
 .option method=gear reltol=1e-4
 
 * ------------------------------------------------------------------------------
@@ -42,26 +41,49 @@ Iinjp   0 xdut.dp dc 0 ac 0.5n
 Iinjn   xdut.dn 0 dc 0 ac 0.5n
 
 .control
-* master at 90 degrees
-set lo = 0.4
-set hi = 2.8
-repeat 16
-  let mid = ($lo + $hi)/2
-  alterparam vhold = $&mid
-  reset
+* master at 90 degrees, by a secant search on f90 = fref / tan(-phase/2)
+let vnext = 0.4*vsupply
+set vp = "$&vnext"
+set va = 0
+set fa = 0
+set vb = 0
+set fb = 0
+set count = 0
+repeat 7
+  alter vhold dc = $vp
   ac lin 1 $&fref $&fref
   let ph = cphase(v(xdut.mo)/v(xdut.mi))
   if ph > 0
     let ph = ph - 2*pi
   end
-  if ph < -pi/2
-    set lo = "$&mid"
-  else
-    set hi = "$&mid"
+  let fp = fref/10
+  if ph > -pi
+    let fp = fref/tan(-ph/2)
   end
+  set fp = "$&fp"
   destroy
+  set va = "$vb"
+  set fa = "$fb"
+  set vb = "$vp"
+  set fb = "$fp"
+  let vnext = 0.5*vsupply
+  if $count > 0
+    let vnext = $vb + 0.2
+    if abs($fb - $fa) > 1e-6*fref
+      let vnext = $vb + (fref - $fb)*($vb - $va)/($fb - $fa)
+    end
+  end
+  if vnext < 0.1
+    let vnext = 0.1
+  end
+  if vnext > vsupply - 0.1
+    let vnext = vsupply - 0.1
+  end
+  set vp = "$&vnext"
+  let count = $count + 1
+  set count = "$&count"
 end
-let vlock = ($lo + $hi)/2
+let vlock = $vp
 
 * detector slope, vctrl held hard on either side
 let period = 1/fref
@@ -88,15 +110,20 @@ destroy
 let kdet = ($vdhigh - $vdlow)/(2*dv)
 set kdet = "$&kdet"
 
-* AC shapes with vctrl free above a few hertz
+* The ripple filter is taken as the single pole of the multiplier's drawn
+* loads and ripple capacitor with the integrator's input (fripple). The AC
+* analysis cannot give it, because at the zero-signal operating point the
+* hard-switched quads show a spurious small-signal gain that swamps it.
+
+* integrator and V2 path with vctrl free above a few hertz
 alterparam lhold = 1G
 alterparam vhold = $&vlock
 reset
 ac dec 40 1k 100meg
 let vd = v(xdut.dp) - v(xdut.dn)
 let integ = v(xdut.vctrl)/vd
-let filter = vd/vd[0]
-let v2path = (v(xdut.xpair.v2nm)/v(xdut.vctrl))/(v(xdut.xpair.v2nm)[0]/v(xdut.vctrl)[0])
+let v2path = (v(xdut.xpair.v2m)/v(xdut.vctrl))/(v(xdut.xpair.v2m)[0]/v(xdut.vctrl)[0])
+let filter = 1/(1 + j(frequency/fripple))
 let ret = -$kdet*integ*filter*v2path
 let mag = db(ret)
 let pha = 180/pi*cph(ret)

@@ -4,8 +4,8 @@
 * ------------------------------------------------------------------------------
 .include circuits/hueco_bias.spice
 
-.param fref=20e6 tramp=2u tstop=50u tmax={1/(25*fref)}
-.param share1={fref >= 12.5e6 ? 1 : 0} share0={fref < 12.5e6 && fref >= 7.8e6 ? 1 : 0}
+.param fref=20e6 tramp=2u tstop=45u tmax={1/(25*fref)}
+.param share1={fref > 8.2e6 ? 1 : 0} share0={(fref > 13e6 || (fref > 5.2e6 && fref <= 8.2e6)) ? 1 : 0}
 .csparam fref={fref} tstop={tstop} tramp={tramp} vsupply={vdd} tmax={tmax}
 .option method=gear reltol=1e-4
 

@@ -14,54 +14,50 @@
 * ------------------------------------------------------------------------------
 * First inverter (input node in, no capacitor)
 * ------------------------------------------------------------------------------
-XM1a    in   in   vdd  vdd  sg13_hv_pmos w=24u l=1u        $ K 300 uA/V2, Vov 0.26 V at 20 uA
+XM1a    in   in   vdd  vdd  sg13_hv_pmos w=24u l=1u        $ in, out, mo, so stay at 0.3 C of gate
 XM2a    nda  v2n  in   in   sg13_hv_pmos w=24u l=1u        $ same as M1a, well on source
 XMCda   nda  vcn  nsa  vss  sg13_hv_nmos w=8u  l=0.5u      $ cascode keeps the mirror at one Vds
-XMNda   nsa  nda  vss  vss  sg13_hv_nmos w=8u  l=1u        $ I2 mirror, pole above 300 MHz
+XMNda   nsa  nda  vss  vss  sg13_hv_nmos w=7.5u l=2.5u     $ Vov 0.28 V at 12 uA, L for matching
 
 * tap output, cascoded so that the load on tap never reaches in
 XMP1a   tc1a in   vdd  vdd  sg13_hv_pmos w=24u l=1u        $ same as XM1a
 XMQ1a   tap  vcp  tc1a tc1a sg13_hv_pmos w=24u l=1u        $ gate on its own quiet bias, not V2 or vcn
 XMC1a   tap  vcp  ns1a vss  sg13_hv_nmos w=8u  l=0.5u      $ on vcp too, since vcn feeds every other cascode
-XMN1a   ns1a nda  vss  vss  sg13_hv_nmos w=8u  l=1u        $ same as XMNda
+XMN1a   ns1a nda  vss  vss  sg13_hv_nmos w=7.5u l=2.5u     $ same as XMNda
 
 * direct output, the -1 term
-XMP2a   out  in   vdd  vdd  sg13_hv_pmos w=24u l=1u        $ same as XM1a
+XMP2a   out  in   vdd  vdd  sg13_hv_pmos w=30u l=1.25u     $ XM1a's W/L at 1.6 times its area
 XMC2a   out  vcn  ns2a vss  sg13_hv_nmos w=8u  l=0.5u      $ same as XMCda
-XMN2a   ns2a nda  vss  vss  sg13_hv_nmos w=8u  l=1u        $ same as XMNda
+XMN2a   ns2a nda  vss  vss  sg13_hv_nmos w=7.5u l=2.5u     $ same as XMNda
 
 * feed into the low-pass
-XMP3a   lp   in   vdd  vdd  sg13_hv_pmos w=24u l=1u        $ same as XM1a
+XMP3a   lp   in   vdd  vdd  sg13_hv_pmos w=30u l=1.25u     $ same as XMP2a, only their ratio sets the phase
 XMC3a   lp   vcn  ns3a vss  sg13_hv_nmos w=8u  l=0.5u      $ same as XMCda
-XMN3a   ns3a nda  vss  vss  sg13_hv_nmos w=8u  l=1u        $ same as XMNda
+XMN3a   ns3a nda  vss  vss  sg13_hv_nmos w=7.5u l=2.5u     $ same as XMNda
 
 * ------------------------------------------------------------------------------
 * Second inverter (node lp on the band capacitor)
 * ------------------------------------------------------------------------------
+* Keep these at the size of the first inverter. At 48/2 they took a share of
+* the PMOS mismatch off, but M2b's gate coupled lp into V2 and its drain slowed
+* ndb, and the slave's gain rose 1.2 dB towards fref at 20 MHz.
 XM1b    lp   lp   vdd  vdd  sg13_hv_pmos w=24u l=1u        $ same as XM1a
 XM2b    ndb  v2n  lp   lp   sg13_hv_pmos w=24u l=1u        $ same as XM1a
 XMCdb   ndb  vcn  nsb  vss  sg13_hv_nmos w=8u  l=0.5u      $ same as XMCda
-XMNdb   nsb  ndb  vss  vss  sg13_hv_nmos w=8u  l=1u        $ same as XMNda
+XMNdb   nsb  ndb  vss  vss  sg13_hv_nmos w=7.5u l=2.5u     $ same as XMNda
 
 * two outputs summed into out, the 2/(1 + sRC) term
 XMP1b   out  lp   vdd  vdd  sg13_hv_pmos w=24u l=1u        $ same as XM1a
 XMC1b   out  vcn  ns1b vss  sg13_hv_nmos w=8u  l=0.5u      $ same as XMCda
-XMN1b   ns1b ndb  vss  vss  sg13_hv_nmos w=8u  l=1u        $ same as XMNda
+XMN1b   ns1b ndb  vss  vss  sg13_hv_nmos w=7.5u l=2.5u     $ same as XMNda
 XMP2b   out  lp   vdd  vdd  sg13_hv_pmos w=24u l=1u        $ same as XM1a
 XMC2b   out  vcn  ns2b vss  sg13_hv_nmos w=8u  l=0.5u      $ same as XMCda
-XMN2b   ns2b ndb  vss  vss  sg13_hv_nmos w=8u  l=1u        $ same as XMNda
+XMN2b   ns2b ndb  vss  vss  sg13_hv_nmos w=7.5u l=2.5u     $ same as XMNda
 
 * ------------------------------------------------------------------------------
-* Band capacitor bank, referred to vdd like the core
+* Band capacitor bank
 * ------------------------------------------------------------------------------
-* Band 2 uses C2 alone, band 1 adds C1, band 0 adds C0 as well. The switches
-* sit on the bottom plates, so their junctions only load the plates when off.
-XC2     lp   vdd  cap_cmim w=33u l=33u                     $ 1.65 pF, 2.1 pF with the core gates
-XC1     lp   b1   cap_cmim w=29u l=29u                     $ 1.27 pF, band 1 at 3.4 pF
-XC0     lp   b0   cap_cmim w=36.5u l=36.5u                 $ 2.0 pF, band 0 at 5.4 pF
-XMS1    b1   band1 vdd vdd  sg13_hv_pmos w=40u l=0.45u     $ 160 ohm, under 1 % of 1/(wC) at 12 MHz
-XMS0a   b0   band1 s0  vdd  sg13_hv_pmos w=40u l=0.45u     $ two in series for band1 = band0 = 0
-XMS0b   s0   band0 vdd vdd  sg13_hv_pmos w=40u l=0.45u     $ same as XMS1
+Xbank   lp   vdd  band1 band0 band_bank
 
 * wire estimates
 Cw_in   in   vss  10f

@@ -2,43 +2,77 @@
 * converter.spice   square-law tuning converter and V2 replica
 * ------------------------------------------------------------------------------
 * Mc turns vtune into 2 Itune = Kc (vtune - Vtc)^2, which runs through a replica
-* of two core PMOS at twice their width, so every core branch rests at Itune
-* and w0 = 4 sqrt(K Kc) (vtune - Vtc) / C is linear in vtune. A floor current
+* of two core PMOS pairs, so every core branch rests at Itune and
+* w0 = 4 sqrt(K Kc) (vtune - Vtc) / C is linear in vtune. A floor current
 * keeps the stack alive at the low rail. At the high rail the clamp follower
 * holds v2n at a headroom replica of the core's NMOS mirror, so V2 stops where
 * the core's M2 would leave saturation, at any supply and corner.
+* Loads outside the pair take mid and v2c, quarter-current copies of the
+* replica, because signal from their gates on mr or v2n would move one
+* section's V2 at fref.
 
-.subckt converter vdd vss vtune v2n mid vcn vcp ib
+.subckt converter vdd vss vtune v2n v2c mid vcn vcp ib
 
 * ------------------------------------------------------------------------------
 * V2 replica stack
 * ------------------------------------------------------------------------------
-XMRt    mid  mid  vdd  vdd  sg13_hv_pmos w=24u l=1u m=2    $ twice the core at 2 Itune
-XMRb    v2n  v2n  mid  mid  sg13_hv_pmos w=24u l=1u m=2    $ well on source, as the core M2
+* Separate devices, since copies made with m share one mismatch draw.
+XMRt1   mr   mr   vdd  vdd  sg13_hv_pmos w=48u l=2u        $ core W/L at four times the area
+XMRt2   mr   mr   vdd  vdd  sg13_hv_pmos w=48u l=2u        $ same as XMRt1
+XMRb1   v2n  v2n  mr   mr   sg13_hv_pmos w=48u l=2u        $ same as XMRt1, well on source as the core M2
+XMRb2   v2n  v2n  mr   mr   sg13_hv_pmos w=48u l=2u        $ same as XMRt1
 XCd     v2n  vdd  cap_cmim w=26u l=26u                     $ 1 pF, keeps signal off V2, pole above 5 MHz
 
 * ------------------------------------------------------------------------------
 * Square-law V-to-I
 * ------------------------------------------------------------------------------
-XMc     v2n  vtune vss vss  sg13_hv_nmos w=3u  l=2u        $ Kc 85 uA/V2, 40 uA at 0.7 V overdrive
+XMc     v2n  vtune vss vss  sg13_hv_nmos w=18u l=12u       $ Kc 85 uA/V2 at 216 um2 for matching
+XMNf    v2n  vfl  vss  vss  sg13_hv_nmos w=14u l=16u       $ floor 17.5 uA, w0 near a quarter of the band top
 
 * ------------------------------------------------------------------------------
-* Reference, cascode bias, floor and clamp
+* Copies for loads outside the pair
 * ------------------------------------------------------------------------------
-XMPi    ib   ib   vdd  vdd  sg13_hv_pmos w=4u  l=2u        $ takes the 10 uA reference
-XMPc    vcn  ib   vdd  vdd  sg13_hv_pmos w=1u  l=2u        $ 2.5 uA
-XMNc    vcn  vcn  vss  vss  sg13_hv_nmos w=0.5u l=4u       $ Vov 0.6 V, sets the cascodes' Vds margin
-XMNf    v2n  vcn  vss  vss  sg13_hv_nmos w=1u  l=4u        $ floor 5 uA, w0 near 0.4 of the band top
+XMA     na   mr   vdd  vdd  sg13_hv_pmos w=12u l=2u        $ Itune/4, follows floor and clamp
+XNA     na   na   vss  vss  sg13_hv_nmos w=2u  l=2u
+XNB     mid  na   vss  vss  sg13_hv_nmos w=2u  l=2u
+XNC     v2c  na   vss  vss  sg13_hv_nmos w=2u  l=2u
+XMM     mid  mid  vdd  vdd  sg13_hv_pmos w=6u  l=1u        $ core M1 at a quarter, the sections' quiescent level
+XMV1    mv   mv   vdd  vdd  sg13_hv_pmos w=6u  l=1u        $ same as XMM
+XMV2    v2c  v2c  mv   mv   sg13_hv_pmos w=6u  l=1u        $ same as XMM, well on source
+XCm     mid  vdd  cap_cmim w=26u l=26u                     $ 1 pF
+XCc     v2c  vdd  cap_cmim w=26u l=26u                     $ 1 pF
+
+* ------------------------------------------------------------------------------
+* Reference, floor bias and tap cascode bias
+* ------------------------------------------------------------------------------
+XMPi    ib   ib   vdd  vdd  sg13_hv_pmos w=8u  l=4u        $ takes the 10 uA reference
+XMPf    vfl  ib   vdd  vdd  sg13_hv_pmos w=2u  l=4u        $ 2.5 uA, floor devices large for matching
+XMNfl   vfl  vfl  vss  vss  sg13_hv_nmos w=2u  l=16u       $ a seventh of XMNf, so the floor is 17.5 uA
 XMPp    vcp  ib   vdd  vdd  sg13_hv_pmos w=1u  l=2u        $ 2.5 uA
 XMNp    vcp  vcp  vss  vss  sg13_hv_nmos w=0.5u l=4u       $ tap cascode bias, 1.2 V
 XCp     vcp  vss  cap_cmim w=26u l=26u                     $ 1 pF takes up the tap swing through Cgd
+
+* ------------------------------------------------------------------------------
+* Core cascode bias
+* ------------------------------------------------------------------------------
+* vcn follows Itune, so the core mirrors keep their Vds margin up to the band
+* top, where a fixed bias let them fall into triode and f90 fell with vtune.
+XMPn    vcn  mr   vdd  vdd  sg13_hv_pmos w=12u l=2u        $ Itune/4
+XMNn    vcn  vcn  vss  vss  sg13_hv_nmos w=1.5u l=8u       $ twice the mirror's Vov above its Vt
+XCn     vcn  vss  cap_cmim w=18u l=18u                     $ 0.5 pF
+
+* ------------------------------------------------------------------------------
+* Headroom clamp
+* ------------------------------------------------------------------------------
 XMPr    rg   ib   vdd  vdd  sg13_hv_pmos w=1u  l=2u        $ 2.5 uA
-XMRr2   rg   rg   r1   vss  sg13_hv_nmos w=2u  l=1u        $ core NMOS mirror at its own density
-XMRr1   r1   r1   vss  vss  sg13_hv_nmos w=2u  l=1u        $ same as XMRr2
+XMRr2   rg   rg   r1   vss  sg13_hv_nmos w=1.9u l=2.5u     $ core NMOS mirror at its own density
+XMRr1   r1   r1   vss  vss  sg13_hv_nmos w=1.9u l=2.5u     $ same as XMRr2
 XMcl    vdd  rg   v2n  vss  sg13_hv_nmos w=2u  l=1u        $ off until v2n falls to r1
 
 * wire estimates
+Cw_mr   mr   vss  10f
 Cw_mid  mid  vss  10f
+Cw_v2c  v2c  vss  10f
 Cw_vt   vtune vss 10f
 
 .ends converter

@@ -8,6 +8,8 @@
 
 .include bias.spice
 .include ref_input.spice
+.include prefilter.spice
+.include sig_input.spice
 .include section_pair.spice
 .include multiplier.spice
 .include integrator.spice
@@ -23,15 +25,16 @@ Xbias   vdd vss ibias ib_pmi ib_pmo ib_psi ib_pso ib_mult ib_int ib_fol ib_cm ib
 * ------------------------------------------------------------------------------
 * Input transconductors and sections
 * ------------------------------------------------------------------------------
-Xrefm   vdd vss ref midm mi ref_input
-Xrefs   vdd vss sig_in mids si ref_input
-Xpair   vdd vss mi mo si so sig_out vtune band1 band0 midm mids ib_cm ib_cs ib_psi ib_pso section_pair
+Xrefm   vdd vss ref midm rfo ref_input
+Xpre    vdd vss rfo mi v2nm midm band1 band0 prefilter
+Xsig    vdd vss sig_in mids si sig_input
+Xpair   vdd vss mi mo si so sig_out vtune band1 band0 midm mids ib_cm ib_cs ib_psi ib_pso v2nm section_pair
 
 * ------------------------------------------------------------------------------
 * Phase detector
 * ------------------------------------------------------------------------------
-Xprem   vdd vss mi xp xn ib_pmi preamp
-Xpreo   vdd vss mo yp yn ib_pmo preamp
+Xprem   vdd vss mi midm xp xn ib_pmi preamp
+Xpreo   vdd vss mo midm yp yn ib_pmo preamp
 Xmult   vdd vss xp xn yp yn dp dn ib_mult multiplier
 
 * ------------------------------------------------------------------------------

@@ -29,12 +29,12 @@ XRx     rx    vss   vss   rppd w=1u l=890u                 $ 0.23 V at 1 uA
 * Degenerated input pair
 * ------------------------------------------------------------------------------
 * About 45 % of the signal current is lost in the fold resistors, so the pair
-* is set to 24 uS for an output transconductance of 12.7 uS.
+* is set to 12 uS for an output transconductance of 6.8 uS.
 
 XMN1    folda inp   sa    vss   sg13_hv_nmos w=120u l=10u ng=4  $ 0.29 mV sigma, about 1 pF seen by the ripple filter
 XMN2    foldb inn   sb    vss   sg13_hv_nmos w=120u l=10u ng=4  $ 0.29 mV sigma, about 1 pF seen by the ripple filter
-XRs1    sa    tail  vss   rppd w=4u l=422u                 $ gm 24 uS, linear to 0.2 V
-XRs2    sb    tail  vss   rppd w=4u l=422u                 $ gm 24 uS, linear to 0.2 V
+XRs1    sa    tail  vss   rppd w=4u l=1046u                $ gm 12 uS, linear to 0.4 V
+XRs2    sb    tail  vss   rppd w=4u l=1046u                $ gm 12 uS, linear to 0.4 V
 
 * ------------------------------------------------------------------------------
 * Fold loads and PMOS cascodes
@@ -66,7 +66,7 @@ XRb2    rb    vss   vss   rppd w=4u l=677u                 $ 0.1 V at 2.4 uA
 * Integrating capacitor
 * ------------------------------------------------------------------------------
 
-XCint   out   vss   cap_cmim w=81u l=81u                   $ 10 pF, fu 200 kHz
+XCint   out   vss   cap_cmim w=81u l=81u                   $ 10 pF, fu 110 kHz against Km 0.9 V/rad
 
 * ------------------------------------------------------------------------------
 * Wire estimates

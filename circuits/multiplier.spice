@@ -1,67 +1,61 @@
 * ------------------------------------------------------------------------------
 * multiplier.spice   interchanged Gilbert-cell phase detector
 * ------------------------------------------------------------------------------
+* Both ports switch both pairs of each cell, so the slope is (4/pi) I R of the
+* tails and loads. The tails copy the bench current, which holds the slope
+* flat over temperature.
 
 .subckt multiplier vdd vss xp xn yp yn outp outn ib
 
 * ------------------------------------------------------------------------------
 * Bias and port levels
 * ------------------------------------------------------------------------------
-XMP_ib   ib     ib     vdd    vdd    sg13_hv_pmos w=8u     l=2u  $ 10 uA, Vov 0.35 V
-XMP_lad  vu     ib     vdd    vdd    sg13_hv_pmos w=8u     l=2u  $ 10 uA into the ladder
-XR_b     vu     vl     vss    rppd         w=1u     l=308u  $ 80 kOhm, lower-pair Vds 0.65 V
+XMP_ib   ib     ib     vdd    vdd    sg13_hv_pmos w=8u     l=2u  $ 10 uA
+XMP_lad  vl     ib     vdd    vdd    sg13_hv_pmos w=8u     l=2u  $ 10 uA into the ladder
 XR_a     vl     vbn    vss    rppd         w=1u     l=200u  $ 52 kOhm, tail Vds 0.36 V
 XMN_bn   vbn    vbn    vss    vss    sg13_hv_nmos w=10u    l=4u  $ tail reference
-XC_vu    vu     vss    cap_cmim     w=10u    l=10u         $ 150 fF, 2 fref return
-XC_vl    vl     vss    cap_cmim     w=10u    l=10u         $ 150 fF, 2 fref return
+XC_vl    vl     vss    cap_cmim     w=18u    l=18u         $ 0.5 pF, shared by four gates
 
-XMN_ta   ta     vbn    vss    vss    sg13_hv_nmos w=10u    l=4u  $ cell A 10 uA, 40 um2 for cell balance
+XMN_ta   ta     vbn    vss    vss    sg13_hv_nmos w=10u    l=4u  $ cell A 10 uA
 XMN_tb   tb     vbn    vss    vss    sg13_hv_nmos w=10u    l=4u  $ cell B 10 uA
 
 * ------------------------------------------------------------------------------
-* Port coupling
+* Lower-port coupling
 * ------------------------------------------------------------------------------
-* The lower coupling capacitors are trimmed so that upper and lower gate nodes
-* carry the same total capacitance (0.77 pF). Both port kinds then share one
-* coupling corner (1 MHz) and one phase lead, which keeps the lead out of the
-* balance between the two cells.
-XC_axp   xp     axp    cap_cmim     w=21.6u  l=21.6u       $ 0.70 pF onto 69 fF
-XC_axn   xn     axn    cap_cmim     w=21.6u  l=21.6u       $ same as XC_axp
-XC_byp   yp     byp    cap_cmim     w=21.6u  l=21.6u       $ same as XC_axp
-XC_byn   yn     byn    cap_cmim     w=21.6u  l=21.6u       $ same as XC_axp
-XC_ayp   yp     ayp    cap_cmim     w=21.85u l=21.85u      $ 0.72 pF onto 50 fF
-XC_ayn   yn     ayn    cap_cmim     w=21.85u l=21.85u      $ same as XC_ayp
-XC_bxp   xp     bxp    cap_cmim     w=21.85u l=21.85u      $ same as XC_ayp
-XC_bxn   xn     bxn    cap_cmim     w=21.85u l=21.85u      $ same as XC_ayp
+* The quads sit on the preamp outputs directly. A common offset there only
+* moves the duty cycle, which averages out at 90 degrees. The lower pairs need
+* a lower level, so they are coupled with a corner of 230 kHz. The bias
+* resistors stay narrow, since their own capacitance at the gate end grows
+* with width at a given resistance.
+XC_ayp   yp     ayp    cap_cmim     w=36.5u  l=36.5u       $ 2 pF, halves the bias resistor's load on the port
+XC_ayn   yn     ayn    cap_cmim     w=36.5u  l=36.5u       $ same as XC_ayp
+XC_bxp   xp     bxp    cap_cmim     w=36.5u  l=36.5u       $ same as XC_ayp
+XC_bxn   xn     bxn    cap_cmim     w=36.5u  l=36.5u       $ same as XC_ayp
 
-XR_axp   axp    vu     vss    rppd         w=0.5u   l=385u  $ 200 kOhm, 18 fF at the gate
-XR_axn   axn    vu     vss    rppd         w=0.5u   l=385u  $ same as XR_axp
-XR_byp   byp    vu     vss    rppd         w=0.5u   l=385u  $ same as XR_axp
-XR_byn   byn    vu     vss    rppd         w=0.5u   l=385u  $ same as XR_axp
-XR_ayp   ayp    vl     vss    rppd         w=0.5u   l=385u  $ same as XR_axp
-XR_ayn   ayn    vl     vss    rppd         w=0.5u   l=385u  $ same as XR_axp
-XR_bxp   bxp    vl     vss    rppd         w=0.5u   l=385u  $ same as XR_axp
-XR_bxn   bxn    vl     vss    rppd         w=0.5u   l=385u  $ same as XR_axp
+XR_ayp   ayp    vl     vss    rppd         w=0.5u   l=650u  $ 340 kOhm
+XR_ayn   ayn    vl     vss    rppd         w=0.5u   l=650u  $ same as XR_ayp
+XR_bxp   bxp    vl     vss    rppd         w=0.5u   l=650u  $ same as XR_ayp
+XR_bxn   bxn    vl     vss    rppd         w=0.5u   l=650u  $ same as XR_ayp
 
 * ------------------------------------------------------------------------------
 * Cell A, x on the quad
 * ------------------------------------------------------------------------------
-XMA_l1   sa1    ayp    ta     vss    sg13_hv_nmos w=3u     l=3.3u  $ Veff 0.36 V at 5 uA
-XMA_l2   sa2    ayn    ta     vss    sg13_hv_nmos w=3u     l=3.3u  $ same as XMA_l1
-XMA_u1   outn   axp    sa1    vss    sg13_hv_nmos w=1.9u   l=4.3u  $ Veff 0.36 V at 2.5 uA, 8.2 um2
-XMA_u2   outp   axn    sa1    vss    sg13_hv_nmos w=1.9u   l=4.3u  $ same as XMA_u1
-XMA_u3   outp   axp    sa2    vss    sg13_hv_nmos w=1.9u   l=4.3u  $ same as XMA_u1
-XMA_u4   outn   axn    sa2    vss    sg13_hv_nmos w=1.9u   l=4.3u  $ same as XMA_u1
+XMA_l1   sa1    ayp    ta     vss    sg13_hv_nmos w=4u     l=1u  $ switched, its offset only moves the duty cycle
+XMA_l2   sa2    ayn    ta     vss    sg13_hv_nmos w=4u     l=1u  $ same as XMA_l1
+XMA_u1   outn   xp     sa1    vss    sg13_hv_nmos w=8u     l=2u  $ 16 um2, offset 0.4 % of the port
+XMA_u2   outp   xn     sa1    vss    sg13_hv_nmos w=8u     l=2u  $ same as XMA_u1
+XMA_u3   outp   xp     sa2    vss    sg13_hv_nmos w=8u     l=2u  $ same as XMA_u1
+XMA_u4   outn   xn     sa2    vss    sg13_hv_nmos w=8u     l=2u  $ same as XMA_u1
 
 * ------------------------------------------------------------------------------
 * Cell B, y on the quad
 * ------------------------------------------------------------------------------
-XMB_l1   sb1    bxp    tb     vss    sg13_hv_nmos w=3u     l=3.3u  $ same as XMA_l1
-XMB_l2   sb2    bxn    tb     vss    sg13_hv_nmos w=3u     l=3.3u  $ same as XMA_l1
-XMB_u1   outn   byp    sb1    vss    sg13_hv_nmos w=1.9u   l=4.3u  $ same as XMA_u1
-XMB_u2   outp   byn    sb1    vss    sg13_hv_nmos w=1.9u   l=4.3u  $ same as XMA_u1
-XMB_u3   outp   byp    sb2    vss    sg13_hv_nmos w=1.9u   l=4.3u  $ same as XMA_u1
-XMB_u4   outn   byn    sb2    vss    sg13_hv_nmos w=1.9u   l=4.3u  $ same as XMA_u1
+XMB_l1   sb1    bxp    tb     vss    sg13_hv_nmos w=4u     l=1u  $ same as XMA_l1
+XMB_l2   sb2    bxn    tb     vss    sg13_hv_nmos w=4u     l=1u  $ same as XMA_l1
+XMB_u1   outn   yp     sb1    vss    sg13_hv_nmos w=8u     l=2u  $ same as XMA_u1
+XMB_u2   outp   yn     sb1    vss    sg13_hv_nmos w=8u     l=2u  $ same as XMA_u1
+XMB_u3   outp   yp     sb2    vss    sg13_hv_nmos w=8u     l=2u  $ same as XMA_u1
+XMB_u4   outn   yn     sb2    vss    sg13_hv_nmos w=8u     l=2u  $ same as XMA_u1
 
 * ------------------------------------------------------------------------------
 * Loads and ripple filter
@@ -73,12 +67,8 @@ XC_rip   outp   outn   cap_cmim     w=25.8u  l=25.8u       $ 1 pF across, pole 7
 * ------------------------------------------------------------------------------
 * Wiring
 * ------------------------------------------------------------------------------
-Cw_axp   axp    vss    3f                                  $ wire estimate
-Cw_axn   axn    vss    3f                                  $ wire estimate
 Cw_ayp   ayp    vss    3f                                  $ wire estimate
 Cw_ayn   ayn    vss    3f                                  $ wire estimate
-Cw_byp   byp    vss    3f                                  $ wire estimate
-Cw_byn   byn    vss    3f                                  $ wire estimate
 Cw_bxp   bxp    vss    3f                                  $ wire estimate
 Cw_bxn   bxn    vss    3f                                  $ wire estimate
 Cw_sa1   sa1    vss    3f                                  $ wire estimate

@@ -1,11 +1,10 @@
 * ------------------------------------------------------------------------------
-* ref_input.spice   constant-amplitude input transconductor
+* ref_input.spice   constant-amplitude reference transconductor
 * ------------------------------------------------------------------------------
 * A capacitive divider takes the pad down by five onto an NMOS pair whose tail
-* copies Itune from the section's replica. The pair's transconductance then
-* follows sqrt(K Itune) like the section's input conductance 1/R, so the node
-* driven by out carries the same amplitude (about 20 mV peak for 0.2 V at the
-* pad) at every tuning point, and the detector keeps its slope far from lock.
+* is Itune from the section's replica. The pair's transconductance then
+* follows sqrt(K Itune) like the section's input conductance 1/R, so mi keeps
+* about 80 mV peak for 0.2 V at the pad over the whole tuning range.
 
 .subckt ref_input vdd vss pad mid out
 
@@ -23,18 +22,18 @@ XRl     vcm  vss  vss  rppd w=0.5u l=640u                  $ same as XRt
 XCv     vcm  vss  cap_cmim w=26u l=26u                     $ 1 pF against supply noise
 
 * ------------------------------------------------------------------------------
-* Tail copied from the replica
+* Tail from the replica
 * ------------------------------------------------------------------------------
-XMPt    nt   mid  vdd  vdd  sg13_hv_pmos w=24u l=1u        $ Itune, same Vgs as the replica
-XMNt    nt   nt   vss  vss  sg13_hv_nmos w=8u  l=1u        $ Vov 0.15 V keeps the tail saturated
-XMNtc   tail nt   vss  vss  sg13_hv_nmos w=8u  l=1u        $ same as XMNt
+XMPt    nt   mid  vdd  vdd  sg13_hv_pmos w=6u  l=1u        $ Itune/4 at the replica's Vgs
+XMNt    nt   nt   vss  vss  sg13_hv_nmos w=2u  l=2u
+XMNtc   tail nt   vss  vss  sg13_hv_nmos w=8u  l=2u        $ Itune
 
 * ------------------------------------------------------------------------------
 * Pair and output mirror
 * ------------------------------------------------------------------------------
-XMNa    na   ga   tail vss  sg13_hv_nmos w=10u l=1u        $ gm of the section's 1/(2R) at half the core current
-XMNb    out  gb   tail vss  sg13_hv_nmos w=10u l=1u        $ same as XMNa
-XMPd    na   na   vdd  vdd  sg13_hv_pmos w=12u l=1u        $ half the core at half its current
+XMNa    na   ga   tail vss  sg13_hv_nmos w=24u l=1u        $ sets mi near 80 mV, which keeps slow_hot's offset term small
+XMNb    out  gb   tail vss  sg13_hv_nmos w=24u l=1u        $ same as XMNa
+XMPd    na   na   vdd  vdd  sg13_hv_pmos w=12u l=1u        $ core density at Itune/2, so out sits at its Vds
 XMPo    out  na   vdd  vdd  sg13_hv_pmos w=12u l=1u        $ same as XMPd
 
 * wire estimates

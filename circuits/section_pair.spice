@@ -7,35 +7,38 @@
 * carries replicas of them here, with dummy loads in place of the multiplier.
 * The master's tap drains into a diode held near 1 V, the slave's into sig_out.
 * The tap branch is cascoded, so neither load reaches the sections.
+* The prefilter takes its V2 from the master converter's copy at v2nm, not
+* from v2m, because its signal on v2m would reach the master alone.
 
+.include band_bank.spice
 .include allpass.spice
 .include converter.spice
 .include tap_dummy.spice
 .include preamp.spice
 
-.subckt section_pair vdd vss mi mo si so sig_out vtune band1 band0 midm mids ibm ibs ibpsi ibpso
+.subckt section_pair vdd vss mi mo si so sig_out vtune band1 band0 midm mids ibm ibs ibpsi ibpso v2nm
 
 * ------------------------------------------------------------------------------
 * Master
 * ------------------------------------------------------------------------------
-Xconvm  vdd vss vtune v2nm midm vcnm vcpm ibm converter
-Xapm    vdd vss mi mo tapm v2nm vcnm vcpm band1 band0 allpass
-Xdumm   vdd vss mo v2nm vcnm tap_dummy
+Xconvm  vdd vss vtune v2m v2nm midm vcnm vcpm ibm converter
+Xapm    vdd vss mi mo tapm v2m vcnm vcpm band1 band0 allpass
+Xdumm   vdd vss mo v2m vcnm tap_dummy
 XMtb    tapm ibm  vdd  vdd  sg13_hv_pmos w=4u  l=2u        $ 10 uA from the converter's reference
 XMtl    tapm tapm vss  vss  sg13_hv_nmos w=4u  l=2u        $ holds the master's tap near 1 V
 
 * ------------------------------------------------------------------------------
 * Slave
 * ------------------------------------------------------------------------------
-Xconvs  vdd vss vtune v2ns mids vcns vcps ibs converter
+Xconvs  vdd vss vtune v2ns v2cs mids vcns vcps ibs converter
 Xaps    vdd vss si so sig_out v2ns vcns vcps band1 band0 allpass
 Xdums   vdd vss so v2ns vcns tap_dummy
 
 * ------------------------------------------------------------------------------
 * Detector-input replicas on the slave
 * ------------------------------------------------------------------------------
-Xpresi  vdd vss si rsip rsin ibpsi preamp
-Xpreso  vdd vss so rsop rson ibpso preamp
+Xpresi  vdd vss si mids rsip rsin ibpsi preamp
+Xpreso  vdd vss so mids rsop rson ibpso preamp
 Crsip   rsip vss 0.11p                                     $ multiplier port load, 110 fF
 Crsin   rsin vss 0.11p
 Crsop   rsop vss 0.11p

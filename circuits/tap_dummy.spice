@@ -4,18 +4,18 @@
 * The input core of a section with the gates of its three output copies, so
 * the node sees the resistance and the capacitance of a real next tap. Only
 * the copies' gates matter, so they sit with drain and source at vdd and draw
-* no current. Their full channel charge at 16 um matches the saturated gate
-* charge of the 24 um copies.
+* no current. Their full channel charge at two thirds of the area matches the
+* saturated gate charge of the section's copies.
 
 .subckt tap_dummy vdd vss in v2n vcn
 
 XM1     in   in   vdd  vdd  sg13_hv_pmos w=24u l=1u        $ the section's core device
 XM2     nd   v2n  in   in   sg13_hv_pmos w=24u l=1u        $ same as XM1
 XMCd    nd   vcn  ns   vss  sg13_hv_nmos w=8u  l=0.5u      $ the section's mirror cascode
-XMNd    ns   nd   vss  vss  sg13_hv_nmos w=8u  l=1u        $ the section's I2 mirror
+XMNd    ns   nd   vss  vss  sg13_hv_nmos w=7.5u l=2.5u     $ the section's I2 mirror
 XMP1    vdd  in   vdd  vdd  sg13_hv_pmos w=16u l=1u        $ gate charge of a saturated 24 um copy
-XMP2    vdd  in   vdd  vdd  sg13_hv_pmos w=16u l=1u        $ same as XMP1
-XMP3    vdd  in   vdd  vdd  sg13_hv_pmos w=16u l=1u        $ same as XMP1
+XMP2    vdd  in   vdd  vdd  sg13_hv_pmos w=20u l=1.25u     $ gate charge of a saturated 30 um copy
+XMP3    vdd  in   vdd  vdd  sg13_hv_pmos w=20u l=1.25u     $ same as XMP2
 
 Cw_in   in   vss  10f                                      $ wire estimate
 

@@ -44,7 +44,7 @@ The top-level subcircuit is ``hueco_bias``. Its pins are listed below.
        harmonic must be at most -46 dBc. The pin is AC-coupled inside.
    * - sig_in
      - input
-     - Signal to delay, same input stage as ref
+     - Signal to delay, DC-coupled into a linear input stage of its own
    * - sig_out
      - output
      - Tap current of the slave. It must drain into a low-impedance summing
@@ -75,59 +75,126 @@ section.
 3.2 Tuning law
 --------------
 
-The converter turns vtune into 2 Itune = Kc (vtune - Vtc)^2 through an NMOS and
-passes it through a replica of two core PMOS at twice their width, which sets
-v2n. Every core branch then rests at Itune and
+The converter turns vtune into 2 Itune = Kc (vtune - Vtc)^2 through an NMOS
+(18/12) and passes it through a replica of two core PMOS at twice their width,
+drawn as four separate devices, which sets v2n. Every core branch then rests
+at Itune and
 
     w0 = 1/(RC) = 4 sqrt(K Kc) (vtune - Vtc) / C,
 
-linear in vtune. A 5 uA floor keeps the stack alive at the low rail. At the
-high rail a follower holds v2n at a replica of the core's NMOS mirror, so V2
-stops where the core would leave saturation at any supply and corner.
+linear in vtune. A 17.5 uA floor holds the master's 90-degree frequency near
+a quarter of its band top at the low rail, so that the detector still sees a
+usable reference there. At the high rail a follower holds v2n at a replica of
+the core's NMOS mirror, so V2 stops where the core would leave saturation at
+any supply and corner. Quarter-current copies of V2 and of the sections'
+quiescent level (``v2c`` and ``mid``) feed the prefilter, the input stages and
+the preamps, so that none of their signal reaches the master's own V2.
 
 3.3 Bands
 ---------
 
-The capacitor is switched in three bands by PMOS switches on the bottom plates,
-inside each section. A bench or a user selects the band from fref as below.
+The capacitor is switched in four bands, coded in binary on band1 and band0,
+by PMOS switches on the bottom plates inside each section. The switches
+decode the code themselves. A bench or a user selects the band from fref as
+below. The gated frequencies, 5 and 20 MHz, sit at 87 % of the top of their
+bands at slow_hot and 3.0 V, where the headroom clamp limits the range.
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 14 14 30
+   :widths: 10 14 14 30
 
    * - Band
      - band1, band0
-     - C, typical
+     - C of the bank
      - fref
+   * - 3
+     - 1, 1
+     - 1.8 pF
+     - above 13 MHz
    * - 2
      - 1, 0
-     - 2.1 pF
-     - 12.5 MHz and above
+     - 3.7 pF
+     - 8.2 to 13 MHz
    * - 1
      - 0, 1
-     - 3.4 pF
-     - 7.8 to 12.5 MHz
+     - 6.35 pF
+     - 5.2 to 8.2 MHz
    * - 0
      - 0, 0
-     - 5.4 pF
-     - below 7.8 MHz
+     - 11.8 pF
+     - 5.2 MHz and below
 
-The capacitances include about 0.45 pF of core gates.
+The band edges of the master, with vctrl held at 0 V and at vdd, are given in
+MHz below for each corner. They come from design runs of the ``pair`` bench on
+the schematic, before the floor was raised to 17.5 uA, so the lower edges are
+now higher.
 
-3.4 Detector and loop
----------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 14 14 14 30
 
-The input stage of each section, ``ref_input``, is an NMOS pair driven from
-a fixed capacitive divider of the pad (one fifth). Its tail copies Itune from
-the section's replica, so its transconductance follows sqrt(K Itune) like the
-section's own 1/R, and mi and si carry about 20 mV peak at every tuning point.
-Each of mi
-and mo feeds a preamp that amplifies the node against its own copy low-passed
-near 1 MHz, with a gain of about 15. The preamps drive two Gilbert cells with x
-and y interchanged, whose summed output is filtered by the rppd loads, a 1 pF
-capacitor and the integrator input, with a pole near 700 kHz. A folded-cascode
-OTA with rppd degeneration integrates it on 10 pF (fu about 200 kHz at typical)
-into vctrl. A two-stage Miller follower inside the loop drives vtune.
+   * - Corner
+     - Band 0
+     - Band 1
+     - Band 2
+     - Band 3
+     - Itune at the top
+   * - typ
+     - 1.23 to 9.85
+     - 2.01 to 15.95
+     - 3.14 to 24.74
+     - 4.92 to 38.46
+     - 140 uA
+   * - slow_hot
+     - below 1 to 5.73
+     - 1.42 to 9.32
+     - 2.25 to 14.63
+     - 3.58 to 22.98
+     - 77 uA
+   * - slow_cold
+     - 1.25 to 7.85
+     - 2.13 to 13.32
+     - 3.25 to 20.18
+     - 5.18 to 32.02
+     - 89 uA
+   * - fast_cold
+     - 1.64 to 15.56
+     - 2.64 to 24.95
+     - 4.08 to 38.36
+     - 6.26 to 58.64
+     - 243 uA
+
+At the gated points Itune is 20.4 and 22.7 uA at fast_cold (5 and 20 MHz),
+31 and 32 uA at typ and about 52 uA at slow_hot. The core overdrive is then
+0.20 V at fast_cold and 0.41 V at slow_hot, and the mirrors' overdrive is at
+least 0.39 V.
+
+3.4 Reference path, detector and loop
+-------------------------------------
+
+``ref_input`` is an NMOS pair driven from a fixed capacitive divider of the
+pad (one fifth). Its tail copies Itune from the replica, so its
+transconductance follows 1/R of the section. ``prefilter`` then passes its
+current through two copies of the section's low-pass half on the V2 copy,
+with their own band capacitors, so that the reference's 3rd and 5th harmonics
+fall against the fundamental by about five and thirteen at every tuning
+point. mi carries about 80 mV peak at lock. The slave is driven by
+``sig_input``, an rppd-degenerated NMOS pair into a current inverter whose
+output devices into si are copies of the prefilter's output devices into mi.
+
+Each of mi and mo feeds one preamp stage (a 20/0.5 NMOS pair of about 44 uA
+with 27 kOhm rppd loads, gain about 7) that is DC-coupled against the
+quiescent level ``mid``. The preamps drive two Gilbert cells with x and y
+interchanged. Both pairs of both cells switch hard, so the detector slope Km
+is (4/pi) I R, about 0.9 V/rad, and holds within 2 % from -20 to 105 C. The
+upper pairs are DC-coupled to the preamps and the lower pairs AC-coupled at
+230 kHz. The rppd loads, a 1 pF capacitor and the integrator input set the
+ripple pole near 700 kHz. The preamps and the integrator take their currents
+from a constant-gm core with a start-up circuit in ``bias``. The multiplier's
+tails copy the bench current, because I R would otherwise follow 1/mu. A
+folded-cascode OTA with rppd degeneration integrates the detector output on
+10 pF into vctrl, and a two-stage Miller follower inside the loop drives
+vtune.
 
 4 Characteristics
 =================

@@ -151,3 +151,65 @@ configuration or on the pending list.
      - Own row ``tracking_harmonics`` at 5 and 20 MHz at every corner, with
        the 3rd at 180 degrees. It is met except at slow_hot and 20 MHz,
        where the loop does not lock in time with or without harmonics.
+
+4 Findings on revision 3
+========================
+
+Revision 3 of the plan was read once more after the first whole circuit had
+been measured. The findings and the run or row that covers each are listed
+in the table below. The figures are schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - Fast_cold, 5 and 20 MHz, Itune 12 uA. The core's weights give
+       1.32 sqrt(sp^2 + sn^2) with s = sigma Vt / Vov, and the NMOS mirror
+       term alone is 1.75 %/L at 12 uA.
+     - serious
+     - Four binary bands with 5 and 20 MHz at 87 % of their slow_hot band
+       tops, mirrors 7.5/2.5, added PMOS area on the direct and feed copies,
+       converter and V2 replica drawn as separate large devices.
+     - Own row ``pair_mismatch`` (``pair`` bench, every corner, 5 and
+       20 MHz, five samples, sigma at most 0.92 %). Contribution table at
+       fast_cold and 5 MHz in the contribution document.
+   * - R13
+     - Any corner, worst at 5 MHz. Hard-switched ports compare zero
+       crossings, and a -46 dBc 3rd and 5th at their worst phases give up
+       to 1.45 %.
+     - serious
+     - ``prefilter``, two low-pass stages on the master's V2 copy between
+       ``ref_input`` and mi. The ``refpath`` bench measured the 3rd at 0.12
+       to 0.20 and the 5th at 0.026 to 0.074 of their pad ratios.
+     - Own row ``tracking_harmonics`` at 117 and 34 degrees, every corner,
+       5 and 20 MHz.
+   * - R14
+     - Typ, 20 MHz. A quad held to 0.2 % offset with a 100 MHz port pole
+       and a second stage does not fit in 4 mW.
+     - serious
+     - One preamp stage a path, quads of 16 um2 switched hard, the two
+       interchanged cells averaged. The port pole reached 40 MHz, not
+       100 MHz.
+     - Row ``power``. Contribution table of the detector in the
+       contribution document.
+   * - R15
+     - 60 locked-state runs, 16 rail runs and 4 start-up runs take about
+       41 minutes on 8 cores.
+     - minor
+     - Locked-state rows start from the master's trim point and run 20 us;
+       rail and start-up runs stop at 45 us.
+     - The recorded time of the whole run in the datasheet.
+   * - R16
+     - Slow_hot, 20 MHz, from the high rail. Kp falls by half on the clamp's
+       knee and lock stretches to 24 to 30 us.
+     - minor
+     - Not fixed as planned. The Kp loss was measured to come from the
+       converter's Mc entering triode, not from the clamp (failure note
+       3.5).
+     - Row ``lock_time`` at slow_hot, 20 MHz, vstart 1.

@@ -144,3 +144,191 @@ unless another corner is named.
           capacitor 1 pF. The margin is 61.2 degrees at the same point. The
           integrator's offset rises to about 0.5 mV sigma by hand estimate.
 
+
+3 Sections, revision 3
+======================
+
+The figures of this section come from ``signoff sim`` design runs of the
+``pair`` and ``flat`` benches on the schematic, nominal unless samples are
+named.
+
+3.1 Pair error of 1.41 % from the prefilter on V2
+-------------------------------------------------
+
+:Symptom: The pair bench gave +1.41 % nominal at typ and 20 MHz once the
+          prefilter was connected, against 0.04 % without it.
+:Cause:   The prefilter's M2 gates sat on the master's own V2 and carried the
+          reference into it through their gate-source capacitance. The 1 pF
+          decoupling capacitor is soft at 20 MHz, so only the master moved.
+:Fix:     The converter makes quarter-current copies of V2 and of the
+          quiescent level (``v2c`` and ``mid``) for the prefilter, ref_input
+          and the preamps. The nominal pair error is 0.044 %.
+
+3.2 Operating point lost in band 3
+----------------------------------
+
+:Symptom: In band 3, and in one typ mismatch sample, gmin and source stepping
+          failed and ngspice fell back to a transient operating point. That
+          fallback does not hold vctrl, so the trim search ran to the rail and
+          printed a false 6.5 % pair error.
+:Cause:   The bottom plates of the switched-off band capacitors are held only
+          by junctions. A keeper tried first had a floating body, since the
+          bank has no vss port.
+:Fix:     ``rshunt=1e12`` in the sign-off options for every bench, and the
+          keeper removed.
+
+3.3 f90 falls near the band top
+-------------------------------
+
+:Symptom: At slow_hot the master's 90-degree frequency fell from 14.3 to
+          13.1 MHz as vtune rose toward the top of its band.
+:Cause:   The 2.5 um core mirrors left saturation under the fixed 1.2 V
+          cascode bias vcn.
+:Fix:     vcn comes from an Itune/4 copy into a 1.5/8 diode, so it follows the
+          mirrors' overdrive.
+
+3.4 Gain 1.2 dB high toward fref
+--------------------------------
+
+:Symptom: Slave gain rose 1.2 dB toward 20 MHz with the lp-node copies at
+          48/2, and the band-3 top fell to 14.3 MHz at slow_hot.
+:Cause:   About 1.1 pF more gate on lp, and M2b at 48/2 coupled lp into V2
+          and loaded ndb.
+:Fix:     The lp-node devices stay at 24/1, and the added area went to the
+          direct and feed copies (30/1.25) and the mirrors (7.5/2.5).
+
+3.5 Kp falls well below the band top (open)
+-------------------------------------------
+
+:Symptom: At slow_hot in band 3, Kp is 66 % of 1/(vtune - Vtc) at the 20 MHz
+          point and 32 % at 95 % of the top.
+:Cause:   The converter's Mc enters triode as v2n falls below its overdrive.
+          The clamp is not what limits Kp, so a clamp with gain would not
+          help.
+:Fix:     None yet. A Kc about four times larger would hold Kp, at the cost of
+          a compressed vtune range, twice the loop gain and a strong clamp
+          against about 0.8 mA at the rail (hand estimate).
+
+3.6 Mismatch draws shift with the netlist
+-----------------------------------------
+
+:Symptom: Sample-by-sample comparisons between two versions of the sections
+          disagreed although the changed device carried no signal.
+:Cause:   The kit draws each device's mismatch in netlist order, so adding or
+          removing one device moves every later draw.
+:Fix:     Versions are compared by the sigma of their samples and by their
+          contribution tables, never sample by sample.
+
+4 Detector, revision 3
+======================
+
+The figures of this section come from the ``multiplier`` bench (the whole
+detector with the integrator's input as load) and the ``integrator`` bench,
+schematic.
+
+4.1 Zero sigma 4.7 % with a linear lower pair
+---------------------------------------------
+
+:Symptom: Detector zero sigma 4.7 % at typ and 20 MHz, each quad device
+          0.55 % per mV.
+:Cause:   With a degenerated, linear lower pair the quad's offset is scaled by
+          the tail current over the signal current.
+:Fix:     Both pairs of both cells switch hard, so the slope is (4/pi) I R.
+          The Vt-only table gives 0.26 % sigma at fast_cold and 5 MHz.
+
+4.2 Preamp pole at 30 MHz
+-------------------------
+
+:Symptom: The preamp pole was at 30 MHz with 215 fF on each port.
+:Cause:   The bias resistors of the AC coupling add their own capacitance at
+          the gate end, on top of the quad gates.
+:Fix:     The quads are DC-coupled to the preamp outputs. Only the lower
+          pairs are AC-coupled (2 pF and 340 kOhm, corner 230 kHz). The pole
+          is now 40 MHz, still short of 100 MHz, because a 100 MHz pole at a
+          gain of 6 needs about 2.5 times the preamp current.
+
+4.3 False zero at 40 MHz
+------------------------
+
+:Symptom: A zero of 0.54 % at slow_hot and 40 MHz.
+:Cause:   The bench settled for 2 us against a 0.7 us coupling time constant.
+:Fix:     5 us of settling (0.047 %).
+
+4.4 Section node loaded by the preamp
+-------------------------------------
+
+:Symptom: A 40/1 preamp pair put 120 fF on the section node.
+:Fix:     A 20/0.5 pair gives 47 fF with the same gain and a higher pole.
+
+5 Input path, revision 3
+========================
+
+The figures of this section come from the ``refpath`` and ``dr`` benches,
+schematic, nominal.
+
+5.1 Operating points of a minute
+--------------------------------
+
+:Symptom: Every operating point after a ``reset`` failed gmin and source
+          stepping and fell back to a transient operating point of about
+          56 s.
+:Fix:     ``rshunt=1e12`` brings it to about 7 s (see 3.2). The trim
+          searches of the loop and loopgain benches also use a secant search
+          on the master's 90-degree frequency, which needs about half the
+          operating points of a bisection.
+
+5.2 DC current into mi from one wide copy
+-----------------------------------------
+
+:Symptom: 2.3 uA of DC into mi, and 2.05 uA into si from ``sig_input``.
+:Cause:   One 120/1 copy against a 24/1 diode missed its ratio by 2 %.
+:Fix:     Every ratioed copy is drawn from unit devices: 0.02 uA into mi and
+          0.19 uA into si.
+
+5.3 False 1 % THD at 20 to 30 mV
+--------------------------------
+
+:Symptom: The THD search landed at 20 to 30 mV at so.
+:Cause:   A linear detrend over two periods removed part of the fundamental,
+          and a 2 ns step over a two-period window gave a THD that did not
+          rise with amplitude.
+:Fix:     No detrend, three periods and a 1 ns maximum step.
+
+5.4 Reference noise at so through the open loop
+-----------------------------------------------
+
+:Symptom: The 200 kOhm divider resistors of ref_input gave 152 uV each at so.
+:Cause:   With vctrl on the 1 GH choke, the linearized multiplier has no
+          reference tone, so noise at mi passed to vtune at baseband.
+:Fix:     vctrl is held hard during ``.noise``. The integrator's own noise is
+          therefore not in the figure.
+
+5.5 sig_input distortion at 50 mV
+---------------------------------
+
+:Symptom: 1 % THD at 50 mV at so when the sections' Itune rose to 88 uA.
+:Cause:   The pair's tails and mirror ran out of headroom.
+:Fix:     Tails sized for 0.4 V at 88 uA, gate common mode at 0.65 vdd and a
+          mirror at the core's density.
+
+5.6 ngspice per-device noise totals
+-----------------------------------
+
+:Symptom: The ``onoise_total`` entry of single PSP and r3_cmc devices was up
+          to ten times the circuit total.
+:Fix:     Each device's noise sources are summed in quadrature instead, which
+          gives the circuit total exactly.
+
+5.7 Dynamic range 57.4 to 58.5 dB (open)
+----------------------------------------
+
+:Symptom: ``dr_db`` of 57.4 to 57.9 dB at 20 MHz at typ, fast_cold and
+          slow_cold, and 58.5 dB at fast_cold and 12.5 MHz.
+:Cause:   The slave section alone gives 79 to 94 uV at so from 100 kHz to
+          20 MHz, above the 70 uV target, and ``sig_input`` adds 59 to 66 uV,
+          mostly from its PMOS mirror, its degeneration and its tails. The
+          five largest contributors at fast_cold and 20 MHz are the slave's
+          XMP3a (31.7 uV), XM1b (30.8 uV), XMN3a (25.0 uV), XMNdb (24.9 uV) and
+          the input's XMPm (21.1 uV).
+:Fix:     None yet. A quieter section (larger C at the same overdrive, so more
+          current) or a class-AB input stage would be needed.

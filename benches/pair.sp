@@ -1,0 +1,135 @@
+* hueco-bias master and slave 90-degree frequencies at one vtune
+* ------------------------------------------------------------------------------
+* pair.sp   slave against master with the loop held open
+* ------------------------------------------------------------------------------
+.include circuits/hueco_bias.spice
+
+.param fref=20e6 vhold=1.4 trim=1 acref=0.2 acsig=0
+.param vband1={fref > 8.2e6 ? vdd : 0} vband0={(fref > 13e6 || (fref > 5.2e6 && fref <= 8.2e6)) ? vdd : 0}
+.csparam fref={fref} trim={trim} vgiven={vhold}
+
+* ------------------------------------------------------------------------------
+* Supplies, bias and sources
+* ------------------------------------------------------------------------------
+Vdd     vdd   0  {vdd}
+Vbench  vb    0  3.3
+Iib     vb    ibias 10u
+Rib     vb    ibias 10Meg
+Vb1     band1 0  {vband1}
+Vb0     band0 0  {vband0}
+Vref    rs    0  dc 0 ac {acref}
+Rref    rs    ref 50
+Vsig    ss    0  dc 0 ac {acsig}
+Rsig    ss    sig_in 50
+Vsum    sum   0  1.2                                      $ summing node of the next stage
+Rsum    sig_out sum 50
+Cvt     vtune 0  0.5p
+
+* ------------------------------------------------------------------------------
+* Circuit, with vctrl held
+* ------------------------------------------------------------------------------
+* The 1 GH choke holds the integrator output at vhold for the operating point
+* and is open at fref, so the loop is not run. Cquiet keeps the detector's
+* linearized output at fref off vtune, where it would move the master alone.
+Xdut    vdd 0 ibias ref sig_in sig_out vtune band1 band0 hueco_bias
+Lhold   xdut.vctrl hold 1G
+Vhold   hold  0  {vhold}
+Cquiet  xdut.vctrl 0 1u
+
+* In band 3 every off bottom plate of the band banks is held by junctions
+* alone, and the operating point failed in one typ sample at 20 MHz. A shunt
+* of 1 TOhm on every node lets it converge and is far below any node's
+* conductance at fref.
+.option rshunt=1e12
+
+.control
+* master to 90 degrees at fref, reference driven alone. The search bisects
+* until it has seen both signs, then takes false-position steps (Illinois).
+* The slave is compared with the master's own phase, so the trim need not be
+* exact.
+let vlo = 0.4
+let vhi = 2.8
+let elo = 0
+let ehi = 0
+let known = 0
+let side = 0
+let mid = $&vgiven
+if $&trim > 0
+  let count = 0
+  while count < 14
+    if known = 3
+      let mid = vlo - elo*(vhi - vlo)/(ehi - elo)
+    else
+      let mid = (vlo + vhi)/2
+    end
+    alterparam vhold = $&mid
+    reset
+    ac lin 1 $&fref $&fref
+    let ph = cphase(v(xdut.mo)/v(xdut.mi))
+    if ph > 0
+      let ph = ph - 2*pi
+    end
+    set ph = "$&ph"
+    destroy
+    let emid = $&fref/tan(-$ph/2) - $&fref
+    if abs(emid) < 1e-4*$&fref
+      break
+    end
+    if emid > 0
+      let vhi = mid
+      let ehi = emid
+      if side = 1
+        let elo = elo/2
+      end
+      let side = 1
+      if known < 2
+        let known = known + 2
+      end
+    else
+      let vlo = mid
+      let elo = emid
+      if side = -1
+        let ehi = ehi/2
+      end
+      let side = -1
+      if known = 0
+        let known = 1
+      end
+      if known = 2
+        let known = 3
+      end
+    end
+    let count = count + 1
+  end
+end
+
+* master phase at the final vhold
+alterparam vhold = $&mid
+reset
+ac lin 1 $&fref $&fref
+let phm = cphase(v(xdut.mo)/v(xdut.mi))
+if phm > 0
+  let phm = phm - 2*pi
+end
+set phase_master = "$&phm"
+destroy
+
+* slave at the same vtune, signal driven alone
+alterparam acref = 0
+alterparam acsig = 0.2
+reset
+ac lin 1 $&fref $&fref
+let phs = cphase(v(xdut.so)/v(xdut.si))
+if phs > 0
+  let phs = phs - 2*pi
+end
+set phase_slave = "$&phs"
+destroy
+
+let f90m = $&fref/tan(-$phase_master/2)
+let f90s = $&fref/tan(-$phase_slave/2)
+let err = 100*(f90s/f90m - 1)
+echo "vhold_v = $&mid"
+echo "pair_err_pct = $&err"
+.endc
+.end

@@ -7,16 +7,16 @@ The master is an all-pass rather than a low-pass or band-pass filter. Its gain s
 ## Block diagram
 
 ```
-ref ────► ref_input ─► mi ─┐   section_pair (band capacitors switched inside)
-                           ├─► master all-pass ─► mo ─► tap dummy + preamp
-sig_in ─► ref_input ─► si ─┼─► slave  all-pass  ─► so ─► tap dummy + replica preamp
-                           │        slave tap current ──────────────────────► sig_out
-                           │   converter (master)   converter (slave)  ◄── vtune ◄──┐
-mi, mo ─► preamp x2 ─AC─► multiplier (two Gilbert cells, x and y swapped) ─► integrator ─► vctrl ─► follower
-band1, band0 ─► capacitor banks          ibias ─► bias ─► every block
+ref ────► ref_input ─► prefilter ─► mi ─┐   section_pair (band capacitors switched inside)
+                                        ├─► master all-pass ─► mo ─► tap dummy + preamp
+sig_in ─► sig_input ──────────────► si ─┼─► slave  all-pass  ─► so ─► tap dummy + replica preamp
+                                        │        slave tap current ──────────────────────► sig_out
+                                        │   converter (master)   converter (slave)  ◄── vtune ◄──┐
+mi, mo ─► preamp x2 ─► multiplier (two Gilbert cells, x and y interchanged) ─► integrator ─► follower
+band1, band0 ─► capacitor banks    ibias ─► bias (bench-current mirrors, constant-gm core) ─► every block
 ```
 
-Each block is one hand-written SPICE subcircuit in `circuits/`. The datasheet, `doc/datasheet.rst`, gives the pins, the tuning law, the bands and every figure with its source.
+Each block is one hand-written SPICE subcircuit in `circuits/`. The datasheet, `doc/datasheet.rst`, gives the pins, the tuning law, the bands and every figure with its source. The mismatch contribution tables of the section pair and the detector are in `doc/contributions.rst`.
 
 ## Results
 
@@ -51,7 +51,15 @@ The tests, which are what CI runs (`.ci/run` installs what they need and calls t
 
     make test
 
-`make test` runs the unit tests of the measurement scripts with pytest, prints `signoff/pending`, and then runs `signoff run` on each configuration in `signoff/`.
+`make test` runs the unit tests of the measurement scripts and design tools with pytest, prints `signoff/pending`, and then runs `signoff run` on each configuration in `signoff/`.
+
+Design runs outside CI, each writing its result into `doc/`:
+
+| Target | What it runs |
+|--------|--------------|
+| `make tables` | Mismatch contribution tables of the section pair and the detector at fast_cold 5 MHz and typ 20 MHz (`tools/contribution.py`) |
+| `make crossings` | Each block's shortest bench at the crossings of the corner ranges (`tools/crossing.py`) |
+| `make step` | A 1 % step of fref in the locked loop, beside the `loopgain` bench |
 
 ## Required tools
 
@@ -69,6 +77,6 @@ The tests, which are what CI runs (`.ci/run` installs what they need and calls t
 | `circuits/` | One subcircuit a block, with the reason for each size beside the device |
 | `benches/` | Plain ngspice decks and the measurement scripts they call |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
-| `tests/` | Unit tests of the measurement scripts |
+| `tests/` | Unit tests of the measurement scripts and tools, planted faults, test cases |
 | `doc/` | Datasheet, design review, design failures and plots |
-| `tools/` | Plot generator for the datasheet |
+| `tools/` | Plot generator for the datasheet, the contribution-table and crossing tools |
