@@ -31,15 +31,15 @@ Cinj    inj   inn   1
 * ------------------------------------------------------------------------------
 * The section nodes bias themselves, so the pair needs only its references,
 * its band inputs and a summing node on sig_out.
-Xpair   vdd   0 mi mo si so sig_out out band1 band0 midm mids ibm ibs ibpsi ibpso section_pair
+Xpair   vdd   0 mi mo si so sig_out out band1 band0 midm mids ibm ibs ibpsi ibpso v2nm section_pair
 Vb1     band1 0     {vdd}
 Vb0     band0 0     0
 Vsum    sum   0     1.2
 Rsum    sig_out sum 50
 Iibm    ibm   0     10u
 Iibs    ibs   0     10u
-Iibpsi  ibpsi 0     10u
-Iibpso  ibpso 0     10u
+Iibpsi  vdd   ibpsi 11u                                $ the replica preamps take their current in
+Iibpso  vdd   ibpso 11u
 XCl     out   0     cap_cmim w=25.8u l=25.8u                 $ 1 pF, eight further slaves and wiring
 
 .control

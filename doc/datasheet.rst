@@ -314,31 +314,45 @@ what they measure.
      - Kind
      - Figures
    * - loop
-     - Whole circuit, closed loop, 50 us transient. sig_in carries fref up to
-       9 us before the end, then a probe tone at 0.8 fref.
+     - Whole circuit, closed loop. Runs that judge the locked state start
+       from the master's 90-degree point, found by a secant trim search by
+       AC with vctrl held, and run 20 us. Runs from a rail run 45 us. sig_in
+       carries fref up to 9 us before the end, then a probe tone at 0.8 fref.
      - track_err_pct, lock_us, ripple_pct, power_mw
+   * - pair
+     - Master trimmed to 90 degrees by AC with vctrl held, slave read at the
+       same vtune, each phase turned into its own 90-degree frequency
+     - pair_err_pct
    * - flat
      - Slave AC response at its own 90-degree point, vctrl held
      - flatness_db
    * - dr
-     - Pad amplitude for 1 % THD at so, and .noise at so from 100 kHz to fref
+     - Input amplitude for 1 % THD at so, and .noise at so from 100 kHz to
+       fref with vctrl held hard
      - dr_db
    * - loopgain
-     - Detector slope by two short transients, filter, integrator and V2
-       path by AC
+     - Detector slope by two short transients, integrator and V2 path by AC,
+       ripple filter as the drawn 700 kHz pole
      - pm_deg, fc_khz
    * - follower
      - Follower loop gain with the section pair and 1 pF as its load
      - pm_deg
    * - startup
-     - Supply and bias ramp in 2 us, then lock
+     - Supply and bias ramp in 2 us, then lock, 45 us
      - lock_us
    * - multiplier
-     - Two preamps and the multiplier, ports 90 degrees apart
+     - Two preamps, the multiplier and the integrator's input, ports driven
+       through the section-node impedance exactly 90 degrees apart
      - zero_err_pct, km_v_per_rad
    * - integrator
      - Integrator alone
      - fu_hz, dc_gain_db, offset_mv
+   * - refpath
+     - ref_input and prefilter: amplitude at mi over tuning, harmonic ratios
+     - design run only
+   * - bias_startup
+     - Constant-gm core from a supply ramp
+     - design run only
 
 The tracking error is 100 (f90/fref - 1), where f90 = fref/tan(-phi/2) and phi
 is the phase of so against si at fref over the last 4 us before the probe tone.

@@ -332,3 +332,99 @@ schematic, nominal.
           the input's XMPm (21.1 uV).
 :Fix:     None yet. A quieter section (larger C at the same overdrive, so more
           current) or a class-AB input stage would be needed.
+
+6 Whole loop, revision 3
+========================
+
+The figures of this section come from ``signoff sim`` runs of the ``loop``
+and ``loopgain`` benches on the schematic, nominal, at 20 MHz.
+
+6.1 No lock from the low rail
+-----------------------------
+
+:Symptom: At typ from vstart 0, vctrl crept up at about 5 mV/us and reached
+          only 0.26 V after 45 us.
+:Cause:   The prefilter's poles follow the master, so with the master at its
+          floor (about 5 MHz in band 3) mi fell to about 9 mV. The multiplier
+          then works as a linear multiplier, its output falls as the square of
+          the amplitude, and the integrator (20 pF at that time) slewed
+          slowly on it.
+:Fix:     The converter's floor was raised from 5 to 17.5 uA, which puts the
+          master near a quarter of its band top at the rail, and the
+          integrator capacitor went back to 10 pF. Lock from vstart 0 at typ
+          takes 10.4 us. At slow_hot and 20 MHz the loop still does not lock
+          from vstart 0 within 45 us (listed).
+
+6.2 Tracking offset against the reference amplitude
+---------------------------------------------------
+
+:Symptom: With the master trimmed and the loop closed, tracking at 20 MHz
+          depended on the reference amplitude in opposite ways at two
+          corners. At typ, with the pad divided by five, it was +0.79 % with
+          0.2 V at the pad and -0.11 % with 0.1 V. At slow_hot it was +1.05 % with 0.4 V, +2.68 % with
+          0.2 V and +4.75 % with 0.1 V, all with the pad divided by ten.
+:Cause:   At typ the error grows with amplitude, so it comes from the
+          reference path's own 3rd harmonic at mi (-46 to -53 dBc at 20 MHz
+          with mi near 80 mV), which the hard-switched detector turns into a
+          phase error. At slow_hot it falls with amplitude like an offset
+          referred through Km. The offset was found in the ``loopgain`` bench
+          as about 75 mV at the multiplier's output with the master at
+          90 degrees, but its source was not found.
+:Fix:     The pad divider stays at one fifth (mi near 80 mV), which gives the
+          smaller of the two worst cases (about +0.8 % at typ and +1.05 % at
+          slow_hot, nominal). The slow_hot offset is open.
+
+6.3 Loop gain by AC around a zero-signal point
+----------------------------------------------
+
+:Symptom: The ``loopgain`` bench reported a crossover of 15 to 42 MHz and a
+          phase margin of -720 degrees.
+:Cause:   The quads are now DC-coupled to the preamps. At the operating point
+          of the AC analysis, which carries no reference, the multiplier
+          shows a small-signal gain from vtune back to its output and a
+          response at its output that rises by 85 dB from 1 kHz to 670 kHz.
+          Neither exists with the ports switching.
+:Fix:     The bench keeps the detector slope from two transients and the
+          integrator and V2 shapes from AC, and takes the ripple filter as the
+          single 700 kHz pole of the multiplier's drawn loads, ripple
+          capacitor and the integrator's input. It gives 107 kHz and
+          73.7 degrees at typ and 26.7 kHz and 85.8 degrees at slow_hot. A
+          step of fref in the locked loop (``make step``) is the check on it,
+          and has not been run yet.
+
+6.4 Transients four times slower
+--------------------------------
+
+:Symptom: A 20 us loop run at typ and 20 MHz took about 80 s on the first
+          circuit and 250 to 330 s on revision 3.
+:Cause:   The netlist grew from 199 to 291 MOS devices, device evaluation
+          takes about 80 % of the time, and the hard-switched quads add
+          rejected time points (a third of all points). A relative tolerance
+          of 1e-3 halved the time but moved tracking by 0.5 percentage
+          points, and 3e-4 by 0.22.
+:Fix:     The tolerance stays at 1e-4. The trim searches of the ``loop`` and
+          ``loopgain`` benches use a secant on the master's 90-degree
+          frequency, with seven operating points in place of fourteen to
+          sixteen.
+
+6.5 Planted band fault invisible at 20 MHz
+------------------------------------------
+
+:Symptom: The planted fault that swapped the slave's band1 and band0 pins
+          no longer changed any figure of ``function_typ``.
+:Cause:   With four binary bands, 20 MHz is band 3 (code 11), which reads
+          the same with the pins swapped.
+:Fix:     The planted fault is now the slave's tap dummy wired to si in place
+          of so, a slip in one instance line that ``function_typ`` sees.
+
+6.6 Supply power 5.4 mW (open)
+------------------------------
+
+:Symptom: 5.40 mW at typ, 20 MHz, locked, against 4 mW (3.05 mW on the
+          first circuit).
+:Cause:   The section pair draws about 3.0 mW at Itune 32 uA (band 3, 20 MHz
+          near the top of its band at slow_hot, larger mirrors and
+          converter), ``sig_input`` about 1.1 mW, the preamps and their
+          slave replicas about 0.65 mW and the reference path 0.45 mW.
+:Fix:     None yet. The input stage's level shift (about 100 uA) and the
+          replica preamps are the first places to look.

@@ -16,6 +16,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from contribution import ContributionError, find_spiceinit
+
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 PASSIVES  = {"typ": ("res_typ", "cap_typ"), "wcs": ("res_wcs", "cap_wcs"),
              "bcs": ("res_bcs", "cap_bcs")}
@@ -24,14 +26,6 @@ FIGURE    = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 
 class CrossingError(Exception):
     pass
-
-
-def find_spiceinit(run_dir):
-    for parent in run_dir.resolve().parents:
-        candidate = parent / "spice" / ".spiceinit"
-        if candidate.is_file():
-            return candidate.read_text()
-    raise CrossingError(f"no spice/.spiceinit above {run_dir}")
 
 
 def rewrite_header(text, process, passives, temp, vdd):
@@ -71,7 +65,10 @@ def main(argv=None):
         source = arguments.run_dir / name
         if source.is_file():
             (out / name).write_text(source.read_text())
-    (out / ".spiceinit").write_text(find_spiceinit(arguments.run_dir))
+    try:
+        (out / ".spiceinit").write_text(find_spiceinit(arguments.run_dir))
+    except ContributionError as error:
+        raise CrossingError(str(error)) from None
     (out / "run.sp").write_text(rewrite_header(deck.read_text(), arguments.process,
                                                arguments.passives, arguments.temp,
                                                arguments.vdd))
