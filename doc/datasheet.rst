@@ -200,10 +200,12 @@ vtune.
 =================
 
 Every figure below comes from the schematic, with estimated wire loads and the
-kit's junction areas, in the whole-circuit signoff run named in section 5. The
-core is not drawn yet, so no figure comes from an extracted layout, and the
-model does not exist yet. The table gives the worst value over the corners and
-mismatch samples that each row names.
+kit's junction areas, in the clean-clone run of the CI script on commit
+47de8b9 (section 5.1), except the follower's, which comes from a run of its
+bench after the bench was mended. The core is not drawn yet, so no figure
+comes from an extracted layout, and the model does not exist yet. The table
+gives the worst value over the corners and mismatch samples that each row
+names.
 
 .. list-table::
    :header-rows: 1
@@ -216,59 +218,60 @@ mismatch samples that each row names.
      - Status
    * - tracking
      - within +-3 %
-     - -100 %
-     - slow_hot 20 MHz, sample 3 (mismatch samples reach -9.9 % at other corners)
-     - missed
+     - +2.61 %
+     - slow_hot 5 MHz, sample 1 (-0.83 to +2.61 % over 40 samples)
+     - met
    * - lock_time
      - at most 40 us
-     - 50 us, not settled
-     - slow_hot 20 MHz from either rail (7.3 to 35.7 us elsewhere)
-     - missed
+     - 34.9 us
+     - slow_hot 20 MHz from the low rail (5.9 to 23.7 us elsewhere)
+     - met
    * - delay_ripple
      - at most 0.5 %
-     - 0.073 %
-     - slow_hot 5 MHz
+     - 0.14 %
+     - fast_cold 5 MHz
      - met
    * - gain_flatness
      - at most 0.4 dB
-     - 0.479 dB
-     - fast_cold 5 MHz, sample 5 (0.27 dB nominal)
-     - missed
+     - 0.32 dB
+     - slow_cold 20 MHz, sample 3
+     - met
    * - dynamic_range
      - at least 60 dB
-     - 40.5 dB
-     - fast_cold 20 MHz
+     - 56.2 dB
+     - fast_cold 20 MHz (57.5 to 60.2 dB at 20 MHz elsewhere, 61.6 to
+       67.0 dB at 5 MHz)
      - missed
    * - loop_phase_margin
      - at least 60 deg
-     - 61.2 deg
-     - slow_cold 5 MHz, crossover 146 kHz
+     - 72.0 deg
+     - fast_cold 20 MHz, crossover 123 kHz (24 to 27 kHz at slow_hot)
      - met
    * - follower_phase_margin
      - at least 60 deg
-     - 94.9 deg
+     - 85.2 deg
      - fast_cold
      - met
    * - power
      - at most 4 mW
-     - 3.05 mW
+     - 5.40 mW
      - typ 20 MHz
-     - met
+     - missed
    * - function_typ
      - within +-3 %
-     - +0.030 %
-     - typ 20 MHz from vss
+     - +0.79 %
+     - typ 20 MHz from the low rail
      - met
    * - function
      - within +-3 %
-     - -37.2 %
-     - slow_hot 20 MHz (within +-1.0 % elsewhere)
-     - missed
+     - -1.94 %
+     - slow_hot 20 MHz from the low rail, still settling
+     - met
    * - startup
      - at most 40 us
-     - 48.2 us
-     - slow_hot 20 MHz (9.5 to 20 us elsewhere)
-     - missed
+     - 36.3 us
+     - slow_hot 20 MHz (15.0 us at slow_cold)
+     - met where read
    * - model_agreement
      - at most 1 pp
      - not measured
@@ -276,29 +279,35 @@ mismatch samples that each row names.
      - open
    * - lock_40mhz (stretch)
      - within +-3 %
-     - not measured
-     - the ripple probe at 32 MHz lies outside the all-pass range
+     - -3.88 %
+     - typ 40 MHz
      - gates nothing
+   * - pair_mismatch
+     - sigma at most 0.92 %
+     - 0.63 %
+     - typ 20 MHz (0.38 % at slow_hot 20 MHz)
+     - met where read
    * - detector_zero
      - within +-0.3 %
-     - -0.030 %
-     - slow_cold 5 MHz
+     - +0.043 %
+     - slow_hot 40 MHz
      - met
-   * - dynamic_range_band2_bottom
+   * - dynamic_range_band3_bottom
      - at least 60 dB
-     - 39.9 dB
-     - fast_cold 12.5 MHz
+     - 53.2 dB
+     - fast_cold 13.1 MHz
      - missed
    * - tracking_harmonics
      - within +-3 %
-     - -37.2 %
-     - slow_hot 20 MHz (-0.01 to +0.08 % at typ)
-     - missed
+     - not read
+     - every corner, 3rd at 117 and 5th at 34 degrees
+     - see the run
 
-Rows marked as missed are open and listed, with their reasons, in
-``signoff/pending``. The corners are typ (tt, 3.3 V, 27 C), slow_hot (ss,
-3.0 V, 105 C), slow_cold (ss, 3.0 V, -20 C) and fast_cold (ff, 3.6 V, -20 C),
-with the passive corners of the same side.
+"Met where read" and "not read" mark rows whose runs had not finished when
+this table was written. Rows marked as missed are open and listed, with their
+reasons, in ``signoff/pending``. The corners are typ (tt, 3.3 V, 27 C),
+slow_hot (ss, 3.0 V, 105 C), slow_cold (ss, 3.0 V, -20 C) and fast_cold (ff,
+3.6 V, -20 C), with the passive corners of the same side.
 
 5 Verification
 ==============
@@ -364,31 +373,62 @@ signals in ``tests/``.
 5.1 Runs
 --------
 
-The figures of section 4 come from one whole sign-off run,
-``signoff run signoff/hueco_bias.toml`` on commit cbecd93, which took 67
-minutes of wall time on 8 cores (3786 s for the rows and 222 s for the planted
-fault). Its 65 ``loop`` runs took 240 to 571 s each, 278 minutes in all. The
-longest was slow_cold at 20 MHz (571 s, eight runs sharing eight cores), far
-above the 40 to 150 s estimated before design, so a 2-core machine would need about
-four hours for the whole run.
+The figures of section 4 come from one clean clone of commit 47de8b9, on
+which the CI script ran the unit tests and the whole sign-off run on 8 cores.
+The CPU time of each row below is the sum of the wall times of its runs, each
+on one core, read from the run folders' file times.
 
-The two ends of the bands were run on their own with ``signoff sim`` while
-the design was worked, and again in the whole run, whose figures follow. At
-fast_cold and 5 MHz the loop locks from either rail in 7.5 and 10.2 us, with
-tracking errors of -0.002 and -0.001 %. At
-slow_hot and 20 MHz it does not settle within 50 us: the loop crossover there
-is 13 kHz against 47 kHz at typ and 146 kHz at slow_cold and 5 MHz, because the
-detector slope falls 3.5 times from -20 to 105 C and the converter's slope is
-lowest near the top of band 2. The reference harmonics (3rd and 5th at
--46 dBc) were run at typ and 20 MHz with the 3rd at 0, 90, 180 and 270
-degrees. They move the tracking error by at most 0.06 percentage points, and
-180 degrees is the worst, so the own row ``tracking_harmonics`` uses it.
+.. list-table::
+   :header-rows: 1
+   :widths: 50 12 18 20
+
+   * - Rows
+     - Runs
+     - Core-minutes
+     - Longest run
+   * - tracking
+     - 40
+     - 257
+     - 11.0 min
+   * - lock_time, function, delay_ripple, power, function_typ
+     - 16
+     - 165
+     - 20.7 min
+   * - dynamic_range, dynamic_range_band3_bottom
+     - 12
+     - 67
+     - 7.2 min
+   * - startup
+     - 4
+     - 43
+     - 17.7 min
+   * - loop_phase_margin
+     - 8
+     - 29
+     - 5.3 min
+   * - lock_40mhz
+     - 1
+     - 14
+     - 13.5 min
+   * - gain_flatness
+     - 40
+     - 26
+     - 0.8 min
+
+The sign-off part took about 95 minutes of wall time, against an aim of
+30 minutes. The loop runs dominate: the netlist grew from 199 to 291 MOS
+devices and a 20 us locked run now takes 4 to 11 minutes (failure note 6.4).
+The reference harmonics were not varied beyond the worst phases of the own
+row ``tracking_harmonics``. The crossings of the corner ranges (``make
+crossings``), the contribution tables at typ and 20 MHz (``make tables``) and
+the step check of the loop (``make step``) were not run in this round.
 
 5.2 Plots
 ---------
 
-The lock transients at typ below are drawn by ``make plots`` from the loop runs
-of the same whole sign-off run (schematic).
+The lock transients at typ below were drawn by ``make plots`` from the loop
+runs of the first circuit's whole sign-off run (schematic, commit cbecd93).
+They have not been redrawn for the present circuit.
 
 .. image:: plots/lock_typ.png
 

@@ -135,9 +135,12 @@ configuration or on the pending list.
        can give about 4 dB less than at either gated point.
      - serious
      - Own row ``dynamic_range_band2_bottom`` at 12.5 MHz, every corner,
-       60 dB. The schematic misses it (39.9 to 42.5 dB at 12.5 MHz, signoff run on commit cbecd93), and so does the row at 5
-       and 20 MHz. Both are on the pending list.
-     - ``dr`` bench at 12.5 MHz
+       60 dB, for the first circuit's three bands. With the four bands of
+       revision 3 the lowest overdrive is at the bottom of band 3, so the row
+       became ``dynamic_range_band3_bottom`` at 13.1 MHz. The schematic
+       misses it (53.2 to 57.1 dB, clean-clone run on commit 47de8b9), and
+       so does the row at 5 and 20 MHz. Both are on the pending list.
+     - ``dr`` bench at 13.1 MHz
    * - S2
      - The reference may carry each harmonic at -46 dBc, but no gated
        tracking run has them, and the tracking budget's 0.3 % line is
@@ -177,8 +180,10 @@ in the table below. The figures are schematic.
        tops, mirrors 7.5/2.5, added PMOS area on the direct and feed copies,
        converter and V2 replica drawn as separate large devices.
      - Own row ``pair_mismatch`` (``pair`` bench, every corner, 5 and
-       20 MHz, five samples, sigma at most 0.92 %). Contribution table at
-       fast_cold and 5 MHz in the contribution document.
+       20 MHz, five samples, sigma at most 0.92 %): 0.63 % at typ and
+       20 MHz, 0.38 % at slow_hot and 20 MHz in the clean-clone run on
+       commit 47de8b9. Contribution table at fast_cold and 5 MHz (core
+       0.83 %, converter 0.22 %) in the contribution document.
    * - R13
      - Any corner, worst at 5 MHz. Hard-switched ports compare zero
        crossings, and a -46 dBc 3rd and 5th at their worst phases give up
@@ -196,15 +201,17 @@ in the table below. The figures are schematic.
      - One preamp stage a path, quads of 16 um2 switched hard, the two
        interchanged cells averaged. The port pole reached 40 MHz, not
        100 MHz.
-     - Row ``power``. Contribution table of the detector in the
-       contribution document.
+     - Row ``power``: 5.40 mW at typ and 20 MHz, missed and listed.
+       Contribution table of the detector (0.26 % at fast_cold and 5 MHz)
+       in the contribution document.
    * - R15
      - 60 locked-state runs, 16 rail runs and 4 start-up runs take about
        41 minutes on 8 cores.
      - minor
      - Locked-state rows start from the master's trim point and run 20 us;
        rail and start-up runs stop at 45 us.
-     - The recorded time of the whole run in the datasheet.
+     - The recorded time of the whole run in the datasheet: about
+       95 minutes on 8 cores, with the CPU time of each row.
    * - R16
      - Slow_hot, 20 MHz, from the high rail. Kp falls by half on the clamp's
        knee and lock stretches to 24 to 30 us.
@@ -212,4 +219,5 @@ in the table below. The figures are schematic.
      - Not fixed as planned. The Kp loss was measured to come from the
        converter's Mc entering triode, not from the clamp (failure note
        3.5).
-     - Row ``lock_time`` at slow_hot, 20 MHz, vstart 1.
+     - Row ``lock_time`` at slow_hot, 20 MHz: 17.4 us from the high rail
+       and 34.9 us from the low rail.

@@ -20,26 +20,29 @@ Each block is one hand-written SPICE subcircuit in `circuits/`. The datasheet, `
 
 ## Results
 
-All figures below come from the schematic (estimated wire loads, kit junction areas), from the whole sign-off run `signoff run signoff/hueco_bias.toml` on commit cbecd93, and are summarized from that run's `spec/table.md`. No figure comes from an extracted layout yet, and the model is not built yet. `.ci/run` on a clean clone of commit dc3f2aa, which has the same circuits and benches, gave the same figures and ended SIGNOFF OPEN (exit 0) in 62 minutes on 8 cores: everything that fails is listed, with its reason, in `signoff/pending`.
+All figures below come from the schematic (estimated wire loads, kit junction areas). Unless the row says otherwise they come from the clean-clone run of `.ci/run` on commit 47de8b9, whose sign-off part ran every row's runs (schematic, fixed-seed mismatch samples). The follower's figure comes from a `signoff sim` run of the `follower` bench after its deck was mended (commit 3809800). No figure comes from an extracted layout yet, and the model is not built yet. Rows that miss are listed with their reasons in `signoff/pending`.
 
 | Row | Limit | Worst | Where | Status |
 |-----|-------|-------|-------|--------|
-| tracking | within +-3 % | -100 % | slow_hot 20 MHz, sample 3 (mismatch samples reach -9.9 % elsewhere) | missed |
-| lock_time | at most 40 us | 50 us (not settled) | slow_hot 20 MHz from either rail; 7.3 to 35.7 us at every other point | missed |
-| delay_ripple | at most 0.5 % | 0.073 % | slow_hot 5 MHz | met |
-| gain_flatness | at most 0.4 dB | 0.479 dB | fast_cold 5 MHz, sample 5 | missed |
-| dynamic_range | at least 60 dB | 40.5 dB | fast_cold 20 MHz | missed |
-| loop_phase_margin | at least 60 deg | 61.2 deg | slow_cold 5 MHz | met |
-| follower_phase_margin | at least 60 deg | 94.9 deg | fast_cold | met |
-| power | at most 4 mW | 3.05 mW | typ 20 MHz | met |
-| function_typ | within +-3 % | +0.030 % | typ 20 MHz from vss | met |
-| function | within +-3 % | -37.2 % | slow_hot 20 MHz; within +-1.0 % at every other point | missed |
-| startup | at most 40 us | 48.2 us | slow_hot 20 MHz; 9.5 to 20 us elsewhere | missed |
+| tracking | within +-3 % | +2.61 % | slow_hot 5 MHz, sample 1 (-0.83 to +2.61 % over the 40 samples) | met on the schematic |
+| lock_time | at most 40 us | 34.9 us | slow_hot 20 MHz from the low rail (5.9 to 23.7 us elsewhere) | met |
+| delay_ripple | at most 0.5 % | 0.14 % | fast_cold 5 MHz | met |
+| gain_flatness | at most 0.4 dB | 0.32 dB | slow_cold 20 MHz, sample 3 | met |
+| dynamic_range | at least 60 dB | 56.2 dB | fast_cold 20 MHz (57.5 to 60.2 dB at the other corners) | missed |
+| loop_phase_margin | at least 60 deg | 72.0 deg | fast_cold 20 MHz, crossover 123 kHz (24 kHz at slow_hot) | met |
+| follower_phase_margin | at least 60 deg | 85.2 deg | fast_cold | met |
+| power | at most 4 mW | 5.40 mW | typ 20 MHz | missed |
+| function_typ | within +-3 % | +0.79 % | typ 20 MHz from the low rail | met |
+| function | within +-3 % | -1.94 % | slow_hot 20 MHz from the low rail, still settling | met |
+| startup | at most 40 us | 36.3 us | slow_hot 20 MHz | met at slow_hot and slow_cold; see the run for typ and fast_cold |
 | model_agreement | at most 1 pp | not measured | model not built | open |
-| lock_40mhz (stretch) | within +-3 % | not measured | the ripple probe at 32 MHz falls outside the all-pass range | stretch, gates nothing |
-| detector_zero (own) | within +-0.3 % | -0.030 % | slow_cold 5 MHz | met |
-| dynamic_range_band2_bottom (own) | at least 60 dB | 39.9 dB | fast_cold 12.5 MHz | missed |
-| tracking_harmonics (own) | within +-3 % | -37.2 % | slow_hot 20 MHz; -0.01 to +0.08 % at typ | missed |
+| lock_40mhz (stretch) | within +-3 % | -3.88 % | typ 40 MHz | stretch, gates nothing |
+| pair_mismatch (own) | sigma at most 0.92 % | 0.63 % | typ 20 MHz (0.38 % at slow_hot 20 MHz) | met where run; see the run for the rest |
+| detector_zero (own) | within +-0.3 % | +0.043 % | slow_hot 40 MHz | met |
+| dynamic_range_band3_bottom (own) | at least 60 dB | 53.2 dB | fast_cold 13.1 MHz | missed |
+| tracking_harmonics (own) | within +-3 % | see the run | every corner, 3rd at 117 and 5th at 34 degrees | see the run |
+
+The tracking error carries a systematic part of about +1 % (the nominal lock offset at slow_hot and the reference path's own distortion at typ, failure notes 6.2), and the pair and the detector add about 0.6 to 0.85 % and 0.1 to 0.2 % sigma (`doc/contributions.rst`). The sign-off part of that run took about 95 minutes of wall time on 8 cores, against an aim of 30 minutes: the 40 tracking runs took 257 core-minutes and the 16 runs from the rails 165 core-minutes.
 
 ## Commands
 
