@@ -270,7 +270,8 @@ names.
    * - startup
      - at most 40 us
      - 36.3 us
-     - slow_hot 20 MHz (15.0 us at slow_cold)
+     - slow_hot 20 MHz (12.2 us at typ, 15.0 us at slow_cold, fast_cold
+       not read)
      - met where read
    * - model_agreement
      - at most 1 pp
@@ -284,9 +285,9 @@ names.
      - gates nothing
    * - pair_mismatch
      - sigma at most 0.92 %
-     - 0.63 %
-     - typ 20 MHz (0.38 % at slow_hot 20 MHz)
-     - met where read
+     - 0.89 %
+     - fast_cold 5 MHz (0.35 to 0.84 % at the other points)
+     - met
    * - detector_zero
      - within +-0.3 %
      - +0.043 %

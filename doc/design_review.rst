@@ -180,8 +180,8 @@ in the table below. The figures are schematic.
        tops, mirrors 7.5/2.5, added PMOS area on the direct and feed copies,
        converter and V2 replica drawn as separate large devices.
      - Own row ``pair_mismatch`` (``pair`` bench, every corner, 5 and
-       20 MHz, five samples, sigma at most 0.92 %): 0.63 % at typ and
-       20 MHz, 0.38 % at slow_hot and 20 MHz in the clean-clone run on
+       20 MHz, five samples, sigma at most 0.92 %): 0.89 % at fast_cold and
+       5 MHz, 0.35 to 0.84 % at the other points, in the clean-clone run on
        commit 47de8b9. Contribution table at fast_cold and 5 MHz (core
        0.83 %, converter 0.22 %) in the contribution document.
    * - R13

@@ -34,10 +34,10 @@ All figures below come from the schematic (estimated wire loads, kit junction ar
 | power | at most 4 mW | 5.40 mW | typ 20 MHz | missed |
 | function_typ | within +-3 % | +0.79 % | typ 20 MHz from the low rail | met |
 | function | within +-3 % | -1.94 % | slow_hot 20 MHz from the low rail, still settling | met |
-| startup | at most 40 us | 36.3 us | slow_hot 20 MHz | met at slow_hot and slow_cold; see the run for typ and fast_cold |
+| startup | at most 40 us | 36.3 us | slow_hot 20 MHz (12.2 us at typ, 15.0 us at slow_cold; fast_cold not read) | met where read |
 | model_agreement | at most 1 pp | not measured | model not built | open |
 | lock_40mhz (stretch) | within +-3 % | -3.88 % | typ 40 MHz | stretch, gates nothing |
-| pair_mismatch (own) | sigma at most 0.92 % | 0.63 % | typ 20 MHz (0.38 % at slow_hot 20 MHz) | met where run; see the run for the rest |
+| pair_mismatch (own) | sigma at most 0.92 % | 0.89 % | fast_cold 5 MHz (0.35 to 0.84 % at the other points) | met |
 | detector_zero (own) | within +-0.3 % | +0.043 % | slow_hot 40 MHz | met |
 | dynamic_range_band3_bottom (own) | at least 60 dB | 53.2 dB | fast_cold 13.1 MHz | missed |
 | tracking_harmonics (own) | within +-3 % | see the run | every corner, 3rd at 117 and 5th at 34 degrees | see the run |
