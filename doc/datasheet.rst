@@ -300,12 +300,13 @@ names.
      - missed
    * - tracking_harmonics
      - within +-3 %
-     - not read
-     - every corner, 3rd at 117 and 5th at 34 degrees
-     - see the run
+     - +1.74 %
+     - slow_hot 5 MHz, 3rd at 117 and 5th at 34 degrees (+0.33 to +1.74 %
+       at seven of the eight points, fast_cold 20 MHz not read)
+     - met where read
 
-"Met where read" and "not read" mark rows whose runs had not finished when
-this table was written. Rows marked as missed are open and listed, with their
+"Met where read" and "not read" mark rows of which some runs had not
+finished when this table was written. Rows marked as missed are open and listed, with their
 reasons, in ``signoff/pending``. The corners are typ (tt, 3.3 V, 27 C),
 slow_hot (ss, 3.0 V, 105 C), slow_cold (ss, 3.0 V, -20 C) and fast_cold (ff,
 3.6 V, -20 C), with the passive corners of the same side.

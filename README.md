@@ -40,7 +40,7 @@ All figures below come from the schematic (estimated wire loads, kit junction ar
 | pair_mismatch (own) | sigma at most 0.92 % | 0.89 % | fast_cold 5 MHz (0.35 to 0.84 % at the other points) | met |
 | detector_zero (own) | within +-0.3 % | +0.043 % | slow_hot 40 MHz | met |
 | dynamic_range_band3_bottom (own) | at least 60 dB | 53.2 dB | fast_cold 13.1 MHz | missed |
-| tracking_harmonics (own) | within +-3 % | see the run | every corner, 3rd at 117 and 5th at 34 degrees | see the run |
+| tracking_harmonics (own) | within +-3 % | +1.74 % | slow_hot 5 MHz, 3rd at 117 and 5th at 34 degrees (+0.33 to +1.74 % at seven of the eight points; fast_cold 20 MHz not read) | met where read |
 
 The tracking error carries a systematic part of about +1 % (the nominal lock offset at slow_hot and the reference path's own distortion at typ, failure notes 6.2), and the pair and the detector add about 0.6 to 0.85 % and 0.1 to 0.2 % sigma (`doc/contributions.rst`). The sign-off part of that run took about 95 minutes of wall time on 8 cores, against an aim of 30 minutes: the 40 tracking runs took 257 core-minutes and the 16 runs from the rails 165 core-minutes.
 
