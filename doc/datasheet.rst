@@ -417,8 +417,10 @@ on one core, read from the run folders' file times.
      - 26
      - 0.8 min
 
-The sign-off part took about 95 minutes of wall time, against an aim of
-30 minutes. The loop runs dominate: the netlist grew from 199 to 291 MOS
+The rows took 5791 s (97 minutes) of wall time, against an aim of
+30 minutes. The planted fault of that run needed over 15 minutes more for its
+one loop run, and was replaced by a detector fault whose bench takes about
+three minutes, so the whole CI run is expected near 105 minutes. The loop runs dominate: the netlist grew from 199 to 291 MOS
 devices and a 20 us locked run now takes 4 to 11 minutes (failure note 6.4).
 The reference harmonics were not varied beyond the worst phases of the own
 row ``tracking_harmonics``. The crossings of the corner ranges (``make

@@ -210,8 +210,8 @@ in the table below. The figures are schematic.
      - minor
      - Locked-state rows start from the master's trim point and run 20 us;
        rail and start-up runs stop at 45 us.
-     - The recorded time of the whole run in the datasheet: about
-       95 minutes on 8 cores, with the CPU time of each row.
+     - The recorded time of the whole run in the datasheet: 97 minutes
+       for the rows on 8 cores, with the CPU time of each row.
    * - R16
      - Slow_hot, 20 MHz, from the high rail. Kp falls by half on the clamp's
        knee and lock stretches to 24 to 30 us.

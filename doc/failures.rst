@@ -414,8 +414,13 @@ and ``loopgain`` benches on the schematic, nominal, at 20 MHz.
           no longer changed any figure of ``function_typ``.
 :Cause:   With four binary bands, 20 MHz is band 3 (code 11), which reads
           the same with the pins swapped.
-:Fix:     The planted fault is now the slave's tap dummy wired to si in place
-          of so, a slip in one instance line that ``function_typ`` sees.
+:Fix:     The slave's tap dummy wired to si in place of so was tried next.
+          ``function_typ`` caught it (-72.8 %), but its one 45 us run took
+          over 15 minutes, which brought the CI run near its time limit. The
+          planted fault is now one quad device of the multiplier with its
+          drain on the wrong output, which ``detector_zero`` catches at every
+          corner (47.8 to 63.0 % against 0.3 %, ``signoff sim`` of the
+          ``multiplier`` bench on a patched copy) in about three minutes.
 
 6.6 Supply power 5.4 mW (open)
 ------------------------------
