@@ -33,9 +33,9 @@ XMNf    v2n  vfl  vss  vss  sg13_hv_nmos w=14u l=16u       $ floor 17.5 uA, w0 n
 * Copies for loads outside the pair
 * ------------------------------------------------------------------------------
 XMA     na   mr   vdd  vdd  sg13_hv_pmos w=12u l=2u        $ Itune/4, follows floor and clamp
-XNA     na   na   vss  vss  sg13_hv_nmos w=2u  l=2u
-XNB     mid  na   vss  vss  sg13_hv_nmos w=2u  l=2u
-XNC     v2c  na   vss  vss  sg13_hv_nmos w=2u  l=2u
+XNA     na   na   vss  vss  sg13_hv_nmos w=2u  l=2u        $ diode of the Itune/4 copies, long for matching
+XNB     mid  na   vss  vss  sg13_hv_nmos w=2u  l=2u        $ same as XNA, feeds the quiescent-level copy
+XNC     v2c  na   vss  vss  sg13_hv_nmos w=2u  l=2u        $ same as XNA, feeds the V2 copy
 XMM     mid  mid  vdd  vdd  sg13_hv_pmos w=6u  l=1u        $ core M1 at a quarter, the sections' quiescent level
 XMV1    mv   mv   vdd  vdd  sg13_hv_pmos w=6u  l=1u        $ same as XMM
 XMV2    v2c  v2c  mv   mv   sg13_hv_pmos w=6u  l=1u        $ same as XMM, well on source
