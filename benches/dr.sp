@@ -8,9 +8,7 @@
 .param ftone={fref/5} tsettle={1u+1/ftone} tstop={tsettle+3/ftone}
 .param vband1={fref > 8.2e6 ? vdd : 0} vband0={(fref > 13e6 || (fref > 5.2e6 && fref <= 8.2e6)) ? vdd : 0}
 .csparam fref={fref} ftone={ftone} tstop={tstop} tsettle={tsettle}
-* Without rshunt every operating point failed gmin and source stepping and fell
-* back to a transient one of about a minute.
-.option method=gear reltol=1e-4 rshunt=1e12
+.option method=gear reltol=1e-4
 
 * ------------------------------------------------------------------------------
 * Supplies, bias and sources

@@ -34,12 +34,6 @@ Xdut    vdd 0 ibias ref sig_in sig_out vtune band1 band0 hueco_bias
 Lhold   xdut.vctrl hold 1G
 Vhold   hold  0  {vhold}
 
-* In band 3 every off bottom plate of the band banks is held by junctions
-* alone, and the operating point failed in one typ sample at 20 MHz. A shunt
-* of 1 TOhm on every node lets it converge and is far below any node's
-* conductance at fref.
-.option rshunt=1e12
-
 .control
 * trim vhold so that the slave is at 90 degrees at fref: bisection until both
 * signs are seen, then false-position steps (Illinois)

@@ -36,12 +36,6 @@ Lhold   xdut.vctrl hold 1G
 Vhold   hold  0  {vhold}
 Cquiet  xdut.vctrl 0 1u
 
-* In band 3 every off bottom plate of the band banks is held by junctions
-* alone, and the operating point failed in one typ sample at 20 MHz. A shunt
-* of 1 TOhm on every node lets it converge and is far below any node's
-* conductance at fref.
-.option rshunt=1e12
-
 .control
 * master to 90 degrees at fref, reference driven alone. The search bisects
 * until it has seen both signs, then takes false-position steps (Illinois).

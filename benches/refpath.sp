@@ -8,9 +8,7 @@
 .param vband1={fref > 8.2e6 ? vdd : 0} vband0={(fref > 13e6 || (fref > 5.2e6 && fref <= 8.2e6)) ? vdd : 0}
 .param tsettle={1.5u + 10/fref} tstop={tsettle + 8/fref}
 .csparam fref={fref} tstop={tstop} tsettle={tsettle} h3={h3} h5={h5}
-* Without rshunt every operating point failed gmin and source stepping and fell
-* back to a transient one of about a minute.
-.option method=gear reltol=1e-4 rshunt=1e12
+.option method=gear reltol=1e-4
 
 * ------------------------------------------------------------------------------
 * Supplies, bias and sources
