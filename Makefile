@@ -35,7 +35,7 @@ pending:
 # ------------------------------------------------------------------------------
 
 loop:
-	$(SIGNOFF) sim signoff/hueco_bias.toml loop --corner $(CORNER) --samples 0 --at fref=20e6,vstart=0
+	$(SIGNOFF) sim signoff/hueco_bias.toml loop --corner $(CORNER) --samples 0 --at fref=20e6 --at vstart=0
 
 # A fref step of 1 % in the locked loop, against the loopgain bench's margin.
 step:
