@@ -40,7 +40,7 @@ loop:
 # A fref step of 1 % in the locked loop, against the loopgain bench's margin.
 step:
 	$(SIGNOFF) sim signoff/hueco_bias.toml loop -j 1 --corner $(CORNER) --samples 0 \
-	  --at fref=20e6 --at fstep=0.01 --out build/step/loop
+	  --at fref=20e6 --at fstep=0.01 --at vstart=-1 --at h3=0 --at h5=0 --out build/step/loop
 	$(SIGNOFF) sim signoff/hueco_bias.toml loopgain -j 1 --corner $(CORNER) \
 	  --at fref=20e6 --out build/step/loopgain
 
@@ -82,15 +82,15 @@ doc/contributions/detector_%.txt:
 # ------------------------------------------------------------------------------
 CROSSINGS := slow_cold_high:ss:wcs:-20:3.6 fast_hot_low:ff:bcs:105:3.0 \
              slow_mos_fast_passives:ss:bcs:105:3.0 fast_mos_slow_passives:ff:wcs:-20:3.6
-CROSSING_BENCHES := pair:fref=5e6 multiplier:fref=20e6 integrator:fref=20e6 follower:fref=20e6 \
-                    refpath:fref=20e6 bias_startup:fref=20e6
+CROSSING_BENCHES := pair:fref=5e6 multiplier:fref=20e6 integrator: follower: \
+                    refpath:fref=20e6 bias_startup:
 
 crossings:
 	@mkdir -p doc/results
 	@echo "# make crossings: tools/crossing.py on a typ run of each bench, schematic" > doc/results/crossings.txt
 	@for bench in $(CROSSING_BENCHES); do \
 	  name=$${bench%%:*}; at=$${bench#*:}; \
-	  $(SIGNOFF) sim signoff/hueco_bias.toml $$name -j 1 --corner typ --samples 0 --at $$at \
+	  $(SIGNOFF) sim signoff/hueco_bias.toml $$name -j 1 --corner typ --samples 0 $${at:+--at $$at} \
 	    --out build/crossings/$$name > /dev/null || echo "$$name typ run failed" >> doc/results/crossings.txt; \
 	  run=$$(ls -d build/crossings/$$name/spec/$$name/*/ | head -1); \
 	  for crossing in $(CROSSINGS); do \

@@ -105,7 +105,8 @@ let phm = cphase(v(xdut.mo)/v(xdut.mi))
 if phm > 0
   let phm = phm - 2*pi
 end
-set phase_master = "$&phm"
+let dphm = 1e3*(phm + pi/2)
+set dphase_master = "$&dphm"
 destroy
 
 * slave at the same vtune, signal driven alone
@@ -117,11 +118,14 @@ let phs = cphase(v(xdut.so)/v(xdut.si))
 if phs > 0
   let phs = phs - 2*pi
 end
-set phase_slave = "$&phs"
+let dphs = 1e3*(phs + pi/2)
+set dphase_slave = "$&dphs"
 destroy
 
-let f90m = $&fref/tan(-$phase_master/2)
-let f90s = $&fref/tan(-$phase_slave/2)
+* A string keeps six digits, so the phases are carried as mrad from
+* -90 degrees to hold the error's resolution near 1e-7 %.
+let f90m = $&fref/tan((pi/2 - ($dphase_master)/1e3)/2)
+let f90s = $&fref/tan((pi/2 - ($dphase_slave)/1e3)/2)
 let err = 100*(f90s/f90m - 1)
 echo "vhold_v = $&mid"
 echo "pair_err_pct = $&err"

@@ -305,6 +305,14 @@ names.
        at seven of the eight points, fast_cold 20 MHz not read)
      - met where read
 
+The tracking samples lean positive, more so at 5 MHz (-0.04 to +2.61 %)
+than at 20 MHz (-0.83 to +1.33 %). At typ and 5 MHz the nominal +1.2 % was
+taken apart in design runs (failure note 6.9). About 0.65 % of it is a
+component at fref on so, locked to the reference, which vctrl's ripple at
+fref puts there and which the bench reads as phase because sig_in is in
+phase with the reference. About 0.3 % comes from the different amplitudes at
+mi and si, and the remaining 0.25 % was not traced.
+
 "Met where read" and "not read" mark rows of which some runs had not
 finished when this table was written. Rows marked as missed are open and listed, with their
 reasons, in ``signoff/pending``. The corners are typ (tt, 3.3 V, 27 C),
@@ -423,11 +431,55 @@ one loop run, and was replaced by a detector fault whose bench takes about
 three minutes, so the whole CI run is expected near 105 minutes. The loop runs dominate: the netlist grew from 199 to 291 MOS
 devices and a 20 us locked run now takes 4 to 11 minutes (failure note 6.4).
 The reference harmonics were not varied beyond the worst phases of the own
-row ``tracking_harmonics``. The crossings of the corner ranges (``make
-crossings``), the contribution tables at typ and 20 MHz (``make tables``) and
-the step check of the loop (``make step``) were not run in this round.
+row ``tracking_harmonics``. The CI run of commit c377d28, with the same
+circuits and the detector fault, took 5749 s in all.
 
-5.2 Plots
+5.2 Design runs outside CI
+--------------------------
+
+The crossings of the corner ranges, the contribution tables and the step
+check of the loop are make targets, run once on the schematic of commit
+c377d28. The crossings rerun each block's shortest bench with the kit's
+corner libraries, temperature and supply exchanged by ``tools/crossing.py``.
+Their figures are kept in ``doc/results/crossings.txt`` and summarised in the
+table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 84
+
+   * - Bench
+     - Figures at the four crossings
+   * - pair (5 MHz)
+     - pair_err_pct 0.051 to 0.064 % (nominal)
+   * - multiplier
+     - zero_err_pct 0.029 to 0.047 %, Km 0.81 to 0.99 V/rad, ports switched
+       at 484 to 487 mV
+   * - integrator
+     - gm 6.2 to 6.9 uS, fu 97 to 108 kHz, offset 0.26 to 0.49 mV, DC gain
+       67 to 71 dB
+   * - follower
+     - phase margin 80.6 to 96.1 degrees, gain margin 15.9 to 22.8 dB
+   * - refpath
+     - mi 69 to 77 mV at 20 MHz, 3rd at -47.8 to -51.2 dBc at mi
+   * - bias_startup
+     - core at 90 % of its current 5.5 to 6.4 us after the start of a
+       10 us supply ramp, 8.9 to 15.7 uA
+
+The crossings are slow_cold_high (ss, wcs, -20 C, 3.6 V), fast_hot_low (ff,
+bcs, 105 C, 3.0 V), slow_mos_fast_passives (ss, bcs, 105 C, 3.0 V) and
+fast_mos_slow_passives (ff, wcs, -20 C, 3.6 V). Every block works at each of
+them, so no row was added.
+
+The step check (``make step``) steps fref by 1 % in the locked loop at typ
+and 20 MHz. vctrl rose by 9.9 mV with a 10 to 90 % time of 2.3 us and an
+overshoot of 2.2 % (averaged over one fref period). The ``loopgain`` bench
+gives 107 kHz and 73.7 degrees there. A loop of that crossover and margin
+would rise in 3.3 us and overshoot by about 0.1 %, so the drawn loop is about
+1.4 times faster and a few degrees less damped than the bench (failure
+note 6.3). The contribution tables are in the contribution document.
+
+5.3 Plots
 ---------
 
 The lock transients at typ below were drawn by ``make plots`` from the loop

@@ -182,8 +182,9 @@ in the table below. The figures are schematic.
      - Own row ``pair_mismatch`` (``pair`` bench, every corner, 5 and
        20 MHz, five samples, sigma at most 0.92 %): 0.89 % at fast_cold and
        5 MHz, 0.35 to 0.84 % at the other points, in the clean-clone run on
-       commit 47de8b9. Contribution table at fast_cold and 5 MHz (core
-       0.83 %, converter 0.22 %) in the contribution document.
+       commit 47de8b9. Contribution tables in the contribution document:
+       0.91 % for the pair at fast_cold and 5 MHz (core 0.83 %, converter
+       0.37 %, most of it the floor chain) and 0.60 % at typ and 20 MHz.
    * - R13
      - Any corner, worst at 5 MHz. Hard-switched ports compare zero
        crossings, and a -46 dBc 3rd and 5th at their worst phases give up
@@ -202,8 +203,8 @@ in the table below. The figures are schematic.
        interchanged cells averaged. The port pole reached 40 MHz, not
        100 MHz.
      - Row ``power``: 5.40 mW at typ and 20 MHz, missed and listed.
-       Contribution table of the detector (0.26 % at fast_cold and 5 MHz)
-       in the contribution document.
+       Contribution tables of the detector (0.26 % at fast_cold and 5 MHz,
+       0.30 % at typ and 20 MHz) in the contribution document.
    * - R15
      - 60 locked-state runs, 16 rail runs and 4 start-up runs take about
        41 minutes on 8 cores.
@@ -211,7 +212,8 @@ in the table below. The figures are schematic.
      - Locked-state rows start from the master's trim point and run 20 us;
        rail and start-up runs stop at 45 us.
      - The recorded time of the whole run in the datasheet: 97 minutes
-       for the rows on 8 cores, with the CPU time of each row.
+       for the rows on 8 cores, with the CPU time of each row, and 5749 s
+       for the whole CI run of commit c377d28.
    * - R16
      - Slow_hot, 20 MHz, from the high rail. Kp falls by half on the clamp's
        knee and lock stretches to 24 to 30 us.

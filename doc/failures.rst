@@ -363,6 +363,8 @@ and ``loopgain`` benches on the schematic, nominal, at 20 MHz.
           corners. At typ, with the pad divided by five, it was +0.79 % with
           0.2 V at the pad and -0.11 % with 0.1 V. At slow_hot it was +1.05 % with 0.4 V, +2.68 % with
           0.2 V and +4.75 % with 0.1 V, all with the pad divided by ten.
+          At typ and 5 MHz, with the pad divided by five, it was +1.21 % with
+          0.2 V and +1.79 % with 0.1 V (note 6.9 takes that point apart).
 :Cause:   At typ the error grows with amplitude, so it comes from the
           reference path's own 3rd harmonic at mi (-46 to -53 dBc at 20 MHz
           with mi near 80 mV), which the hard-switched detector turns into a
@@ -389,8 +391,15 @@ and ``loopgain`` benches on the schematic, nominal, at 20 MHz.
           single 700 kHz pole of the multiplier's drawn loads, ripple
           capacitor and the integrator's input. It gives 107 kHz and
           73.7 degrees at typ and 26.7 kHz and 85.8 degrees at slow_hot. A
-          step of fref in the locked loop (``make step``) is the check on it,
-          and has not been run yet.
+          step of fref in the locked loop (``make step``) is the check on it.
+          At typ and 20 MHz a 1 % step moved vctrl by 9.9 mV with a 10 to
+          90 % rise of 2.3 us and an overshoot of 2.2 % (one-period average,
+          3.0 % from the loop measurement with the ripple). A loop of one
+          integrator and one pole with the bench's 107 kHz and 73.7 degrees
+          would rise in 3.3 us and overshoot by about 0.1 %, so the real loop
+          is about 1.4 times faster and a few degrees less damped than the
+          bench says (an overshoot of 2 to 3 % fits about 66 degrees). The
+          bench is kept, and its margin is read with that allowance.
 
 6.4 Transients four times slower
 --------------------------------
@@ -433,3 +442,59 @@ and ``loopgain`` benches on the schematic, nominal, at 20 MHz.
           slave replicas about 0.65 mW and the reference path 0.45 mW.
 :Fix:     None yet. The input stage's level shift (about 100 uA) and the
           replica preamps are the first places to look.
+
+6.7 Two pair samples equal to six digits
+----------------------------------------
+
+:Symptom: In the clean-clone run on commit 47de8b9 the ``pair`` bench gave
+          samples 3 and 5 the same ``pair_err_pct`` to six digits at
+          slow_hot 20 MHz (0.014001 %) and at slow_cold 5 MHz (0.619918 %),
+          although their trim points differed (1.8906 and 1.8799 V).
+:Cause:   The bench carried the master's and slave's phases from one
+          analysis to the next as strings, which keep six digits, so the
+          error was resolved to about 0.001 %. Rerun with full precision,
+          the two samples at slow_hot give 0.01417 and 0.01439 %, so they
+          really are close, and the strings made them equal.
+:Fix:     The phases are now carried as their offset from -90 degrees in
+          mrad, which resolves the error to about 1e-7 %.
+
+6.8 Step check started from the rail
+------------------------------------
+
+:Symptom: The first ``make step`` run was named ``vstart_0`` and ran 45 us
+          from the low rail, with the step falling inside the acquisition.
+:Cause:   ``signoff sim`` takes each row's point that uses the bench and
+          overrides only the parameters given with ``--at``, so the row
+          ``lock_time`` supplied vstart 0.
+:Fix:     The ``step`` and ``crossings`` targets give every parameter that a
+          row could supply (vstart -1 for the trim start, h3 and h5 at zero),
+          and benches without fref get no ``--at``.
+
+6.9 Reference ripple read as slave error at 5 MHz (open)
+--------------------------------------------------------
+
+:Symptom: At typ and 5 MHz, nominal, the ``loop`` bench read +1.21 %,
+          while the ``pair`` bench gives +0.05 % there and the master in the
+          same run sat at +0.16 % (its own mo against mi). With sig_in
+          shifted by 90 and 180 degrees against the reference the slave read
+          +0.23 and -0.11 %, and the master did not move. With the sections
+          held at the pair bench's trim point and driven by both tones, the
+          transient gave -0.23 % for the master at 80 mV, -0.12 % at 40 mV,
+          and +0.05 % for the slave at 29 mV, so the different amplitudes of
+          mi and si account for about 0.3 % of the offset.
+:Cause:   In lock vctrl carries 0.32 mV at fref and 0.54 mV at 2 fref.
+          Through both converters this moves the sections' quiescent levels
+          at fref, so so carries about 0.2 mV at fref, locked to the
+          reference, against 29 mV of signal, and the tracking figure reads it
+          as phase. Over the three phases the error fits
+          0.55 % + 0.73 % cos(phase + 26 degrees), so the bench's in-phase
+          case is within 0.07 % of the worst. The source of the fref content
+          at the multiplier's output was not traced. The first suspect is the
+          quads' duty cycle, since the preamps see mi and mo 14 and 10.5 mV
+          below midm in DC against 80 mV of signal.
+:Fix:     None yet. The bench keeps sig_in in phase with the reference, near
+          the worst case. The DC offset between the section nodes and midm
+          and the fref content on vtune are the next items to mend. Runs:
+          scratch copies of the ``loop`` deck at typ, 5 MHz, with mi, mo,
+          midm, mids and the preamp outputs saved, and of the ``pair`` deck
+          with a transient at its trim point.
