@@ -90,6 +90,10 @@ if vstart < 0
         let vnext = $vb + (fref - $fb)*($vb - $va)/($fb - $fa)
       end
     end
+    * Once converged, two equal points would take the step above.
+    if abs($fb - fref) < 1e-4*fref
+      let vnext = $vb
+    end
     if vnext < 0.1
       let vnext = 0.1
     end

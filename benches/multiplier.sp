@@ -34,27 +34,23 @@ XMl5     ib_n5    ib_n5  vdd_b vdd_b sg13_hv_pmos w=8u l=2u
 * ------------------------------------------------------------------------------
 * Section nodes
 * ------------------------------------------------------------------------------
-* Each node is the section's diode impedance, about 3 kOhm with 0.3 pF, and
-* ref is the converter's replica diode. The y node lags the x node by lag
-* degrees. Both sources start on their own phase at t = 0, so no step is put
-* into the coupling networks.
+* Each node is the section's diode impedance, about 3 kOhm with 0.3 pF. The
+* y node lags the x node by lag degrees. Both sources start on their own
+* phase at t = 0, so no step is put into the coupling networks.
 V_x      src_x    0    SIN({vdd-vnode} {amp} {fref} 0 0 0)
 V_y      src_y    0    SIN({vdd-vnode} {amp} {fref} 0 0 {-lag})
 R_nx     src_x    nx   3k
 C_nx     nx       0    0.3p
 R_ny     src_y    ny   3k
 C_ny     ny       0    0.3p
-V_mid    src_m    0    {vdd-vnode}
-R_mid    src_m    mid  1.5k
-C_mid    mid      0    10f
 
 * ------------------------------------------------------------------------------
 * Detector and integrator
 * ------------------------------------------------------------------------------
 * The integrator's output is held at mid-supply, and its output current is
 * the detector's error signal.
-Xpx      vdd_px   0    nx  mid  xp  xn  ib_px  preamp
-Xpy      vdd_py   0    ny  mid  yp  yn  ib_py  preamp
+Xpx      vdd_px   0    nx  xp  xn  ib_px  preamp
+Xpy      vdd_py   0    ny  yp  yn  ib_py  preamp
 Xmul     vdd_mul  0    xp  xn  yp  yn  outp  outn  ib_mul  multiplier
 Xint     vdd_int  0    outn outp vout ib_int integrator
 V_out    vout     0    {vdd/2}

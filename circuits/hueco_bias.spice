@@ -33,8 +33,8 @@ Xpair   vdd vss mi mo si so sig_out vtune band1 band0 midm mids ib_cm ib_cs ib_p
 * ------------------------------------------------------------------------------
 * Phase detector
 * ------------------------------------------------------------------------------
-Xprem   vdd vss mi midm xp xn ib_pmi preamp
-Xpreo   vdd vss mo midm yp yn ib_pmo preamp
+Xprem   vdd vss mi xp xn ib_pmi preamp
+Xpreo   vdd vss mo yp yn ib_pmo preamp
 Xmult   vdd vss xp xn yp yn dp dn ib_mult multiplier
 
 * ------------------------------------------------------------------------------

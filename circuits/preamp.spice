@@ -2,7 +2,7 @@
 * preamp.spice   section-node preamplifier for the phase detector
 * ------------------------------------------------------------------------------
 
-.subckt preamp vdd vss in ref outp outn ib
+.subckt preamp vdd vss in outp outn ib
 
 * ------------------------------------------------------------------------------
 * Bias
@@ -15,11 +15,13 @@ XC_ib    ib     vss    cap_cmim     w=10u   l=10u          $ 150 fF
 * ------------------------------------------------------------------------------
 * Reference filter
 * ------------------------------------------------------------------------------
-* The tail swings at half the input and reaches the ref gate through Cgs. The
-* filter keeps that current out of ref, which both master preamps share, so
-* neither path picks up the other's phase.
-XR_rf    ref    rf     vss    rppd         w=0.5u  l=385u  $ 200 kOhm
-XC_rf    rf     vss    cap_cmim     w=18u   l=18u          $ 0.49 pF, corner 1.6 MHz
+* The reference is the input's own DC level, taken through a 400 kHz low-pass.
+* A shared replica level sat 10 to 15 mV off the section nodes, which skewed
+* the quads' duty cycle and put fref on vctrl. The filter's phase lead at fref
+* is the same in every preamp, so it cancels between the two ports. The
+* resistor's end capacitance loads the section node, so it is kept short.
+XR_rf    in     rf     vss    rppd         w=0.5u  l=385u  $ 200 kOhm, about 18 fF at the node end
+XC_rf    rf     vss    cap_cmim     w=37u   l=37u          $ 2 pF
 
 * ------------------------------------------------------------------------------
 * Stage

@@ -37,8 +37,8 @@ Xdums   vdd vss so v2ns vcns tap_dummy
 * ------------------------------------------------------------------------------
 * Detector-input replicas on the slave
 * ------------------------------------------------------------------------------
-Xpresi  vdd vss si mids rsip rsin ibpsi preamp
-Xpreso  vdd vss so mids rsop rson ibpso preamp
+Xpresi  vdd vss si rsip rsin ibpsi preamp
+Xpreso  vdd vss so rsop rson ibpso preamp
 Crsip   rsip vss 0.11p                                     $ multiplier port load, 110 fF
 Crsin   rsin vss 0.11p
 Crsop   rsop vss 0.11p

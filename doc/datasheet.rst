@@ -87,8 +87,8 @@ a quarter of its band top at the low rail, so that the detector still sees a
 usable reference there. At the high rail a follower holds v2n at a replica of
 the core's NMOS mirror, so V2 stops where the core would leave saturation at
 any supply and corner. Quarter-current copies of V2 and of the sections'
-quiescent level (``v2c`` and ``mid``) feed the prefilter, the input stages and
-the preamps, so that none of their signal reaches the master's own V2.
+quiescent level (``v2c`` and ``mid``) feed the prefilter and the input
+stages, so that none of their signal reaches the master's own V2.
 
 3.3 Bands
 ---------
@@ -183,8 +183,11 @@ point. mi carries about 80 mV peak at lock. The slave is driven by
 output devices into si are copies of the prefilter's output devices into mi.
 
 Each of mi and mo feeds one preamp stage (a 20/0.5 NMOS pair of about 44 uA
-with 27 kOhm rppd loads, gain about 7) that is DC-coupled against the
-quiescent level ``mid``. The preamps drive two Gilbert cells with x and y
+with 27 kOhm rppd loads, gain about 7) that is DC-coupled against its own
+input's level, taken through a 200 kOhm, 2 pF low-pass (400 kHz). The
+replica level ``mid`` sat 10 to 15 mV off the section nodes, which skewed
+the quads' duty cycle and put fref on vctrl (failure note 6.9). The preamps
+drive two Gilbert cells with x and y
 interchanged. Both pairs of both cells switch hard, so the detector slope Km
 is (4/pi) I R, about 0.9 V/rad, and holds within 2 % from -20 to 105 C. The
 upper pairs are DC-coupled to the preamps and the lower pairs AC-coupled at
@@ -305,13 +308,17 @@ names.
        at seven of the eight points, fast_cold 20 MHz not read)
      - met where read
 
-The tracking samples lean positive, more so at 5 MHz (-0.04 to +2.61 %)
-than at 20 MHz (-0.83 to +1.33 %). At typ and 5 MHz the nominal +1.2 % was
-taken apart in design runs (failure note 6.9). About 0.65 % of it is a
-component at fref on so, locked to the reference, which vctrl's ripple at
-fref puts there and which the bench reads as phase because sig_in is in
-phase with the reference. About 0.3 % comes from the different amplitudes at
-mi and si, and the remaining 0.25 % was not traced.
+In that run the tracking samples lean positive, more so at 5 MHz (-0.04 to
++2.61 %) than at 20 MHz (-0.83 to +1.33 %). At typ and 5 MHz the nominal
++1.2 % was taken apart in design runs (failure note 6.9). About 0.65 % of it
+was a component at fref on so, locked to the reference, which vctrl's ripple
+at fref put there, about 0.3 % came from the different amplitudes at mi and
+si, and the rest was not traced. The preamps have since taken their
+reference from their own input, which removed the ripple at fref. The same
+bench then gave +0.28 % at typ and 5 MHz and +0.31 % at typ and 20 MHz
+(nominal, schematic, ``signoff sim``). In that run, too, 18 of the 48
+locked-state runs started 0.2 V from lock (failure note 6.10), among them the
+slow_hot 5 MHz sample of +2.61 %.
 
 "Met where read" and "not read" mark rows of which some runs had not
 finished when this table was written. Rows marked as missed are open and listed, with their

@@ -218,8 +218,11 @@ in the table below. The figures are schematic.
      - Slow_hot, 20 MHz, from the high rail. Kp falls by half on the clamp's
        knee and lock stretches to 24 to 30 us.
      - minor
-     - Not fixed as planned. The Kp loss was measured to come from the
-       converter's Mc entering triode, not from the clamp (failure note
-       3.5).
+     - Not fixed. The Kp loss comes from the converter's Mc entering
+       triode, the core's own compression near the top and the clamp's
+       early onset. A Kc four times larger was tried and not adopted,
+       because f90 then sagged by up to 2.7 % near the high rail (failure
+       note 3.5).
      - Row ``lock_time`` at slow_hot, 20 MHz: 17.4 us from the high rail
-       and 34.9 us from the low rail.
+       and 34.9 us from the low rail in the clean-clone run on commit
+       47de8b9.

@@ -202,12 +202,28 @@ named.
 
 :Symptom: At slow_hot in band 3, Kp is 66 % of 1/(vtune - Vtc) at the 20 MHz
           point and 32 % at 95 % of the top.
-:Cause:   The converter's Mc enters triode as v2n falls below its overdrive.
-          The clamp is not what limits Kp, so a clamp with gain would not
-          help.
-:Fix:     None yet. A Kc about four times larger would hold Kp, at the cost of
-          a compressed vtune range, twice the loop gain and a strong clamp
-          against about 0.8 mA at the rail (hand estimate).
+:Cause:   At the 20 MHz point the converter's Mc enters triode as v2n falls
+          below its overdrive. Near the top two more causes join it. The
+          core's f90 grows only as Itune to the power 0.42, not 0.5, as v2n
+          nears M2's saturation limit, and the 2/1 clamp already takes 12 to
+          16 uA at v2n of 0.75 to 0.8 V.
+:Tried:   Mc at 48/8 um (Kc four times larger) with the integrator at 14 pF,
+          in a design run on the section pair alone and on the whole
+          circuit. Kp at the slow_hot 20 MHz point rose from 71 to 86 % of
+          the ideal (0.56 to 1.28 /V), and the loop crossover came to 66 to
+          182 kHz over the corners with margins of 65 to 79 degrees. The
+          pair's sigma stayed at 0.89 % (fast_cold 5 MHz) and 0.36 %
+          (slow_hot 20 MHz), and the follower's margin at 78 to 87 degrees.
+          It was not adopted. Kp at 95 % of the top was still 55 to 70 %.
+          Near the high rail Mc outruns the clamp, v2n falls to 0.2 to
+          0.3 V and f90 in band 0 sags by 2.3 to 2.7 % below its peak, so
+          f90 no longer rises with vtune up to the rail. The section pair's
+          supply at the rail grew from 3.5 to 4.8 mA at typ. Lock from the
+          low rail at slow_hot and 20 MHz took 30.8 us, because the
+          master waits at its floor while vctrl creeps up to Vtc. A wider
+          clamp (40/1) and a clamp gated by vcn both took current too early.
+:Fix:     None yet. A clamp whose level follows Itune, and a faster climb
+          through the dead zone below Vtc, are the open items.
 
 3.6 Mismatch draws shift with the netlist
 -----------------------------------------
@@ -470,8 +486,8 @@ and ``loopgain`` benches on the schematic, nominal, at 20 MHz.
           row could supply (vstart -1 for the trim start, h3 and h5 at zero),
           and benches without fref get no ``--at``.
 
-6.9 Reference ripple read as slave error at 5 MHz (open)
---------------------------------------------------------
+6.9 Reference ripple read as slave error at 5 MHz
+-------------------------------------------------
 
 :Symptom: At typ and 5 MHz, nominal, the ``loop`` bench read +1.21 %,
           while the ``pair`` bench gives +0.05 % there and the master in the
@@ -492,9 +508,44 @@ and ``loopgain`` benches on the schematic, nominal, at 20 MHz.
           at the multiplier's output was not traced. The first suspect is the
           quads' duty cycle, since the preamps see mi and mo 14 and 10.5 mV
           below midm in DC against 80 mV of signal.
-:Fix:     None yet. The bench keeps sig_in in phase with the reference, near
-          the worst case. The DC offset between the section nodes and midm
-          and the fref content on vtune are the next items to mend. Runs:
-          scratch copies of the ``loop`` deck at typ, 5 MHz, with mi, mo,
-          midm, mids and the preamp outputs saved, and of the ``pair`` deck
-          with a transient at its trim point.
+:Fix:     In a scratch copy of the ``loop`` deck, ideal sources of -14 and
+          -10.5 mV between midm and the two preamps' references took vctrl's
+          fref content from 0.32 to 0.008 mV and the slave's error from
+          +1.21 to +0.38 %, which confirmed the cause. Each preamp now takes
+          its reference from its own input through a low-pass, which removes
+          the DC offset at every corner and with every mismatch draw of the
+          replica. The slave's replica preamps carry the same filter, so si
+          and so keep the same loads as mi and mo, and the filter's lead at
+          fref is the same in both ports. A first filter of 1 MOhm and 1 pF
+          put about 90 fF of the rppd's end capacitance on each section
+          node. It lowered f90 by about 2.5 % at a given vtune, which moved
+          the slow_hot 20 MHz lock further up the band's knee, so lock from
+          the low rail took 37.4 us and the rail run read -6.5 %. The filter
+          is now 200 kOhm and 2 pF (400 kHz, about 18 fF at the node). With
+          it the ``loop`` bench gives +0.28 % at typ and 5 MHz and +0.31 % at
+          typ and 20 MHz (was +1.21 and +0.79 %), and lock from the low rail
+          at slow_hot and 20 MHz takes 34.5 us with -1.71 % at 36 us (was
+          34.9 us and -1.94 %), all nominal. ``detector_zero`` reads 0.042
+          and 0.033 % at typ (was 0.021 and 0.034 %). The bench keeps sig_in in phase
+          with the reference. Runs: scratch copies of the ``loop`` deck at
+          typ and 5 MHz with mi, mo, midm, mids and the preamp outputs
+          saved, a scratch copy of the ``pair`` deck with a
+          transient at its trim point, and ``signoff sim`` of ``loop``,
+          ``multiplier`` and ``pair`` at typ with the new preamp.
+
+6.10 Trim start 0.2 V off lock
+------------------------------
+
+:Symptom: The ``loopgain`` bench gave 26.7 kHz at slow_hot and 20 MHz with
+          vlock at 2.083 V, where the master's 90-degree point is at
+          1.883 V. In the clean-clone run on commit 47de8b9, 18 of the 48
+          locked-state ``loop`` runs (11 of the 12 at fast_cold, and 7 at
+          slow_hot) started 0.17 to 0.20 V from their lock.
+:Cause:   Once the secant search had converged, its last two points were
+          equal, and the search took its step of +0.2 V meant for a flat
+          start. The seventh point was then reported or used.
+:Fix:     The search keeps its point once f90 is within 1e-4 of fref, in
+          both benches. At the true lock the ``loopgain`` bench gives
+          41.4 kHz and 83.4 degrees at slow_hot and 20 MHz, and 143.5 kHz
+          and 69.4 degrees at fast_cold and 20 MHz (design runs of scratch
+          copies with the fix).
