@@ -120,9 +120,13 @@ set kdet = "$&kdet"
 * hard-switched quads show a spurious small-signal gain that swamps it.
 
 * integrator and V2 path with vctrl free above a few hertz
+* The reference's AC drive belongs to the trim search. Left on here, it
+* reaches the detector through the preamps' reference filters and v2m
+* through the core, and both corrupt the measured shapes.
 alterparam lhold = 1G
 alterparam vhold = $&vlock
 reset
+alter vref ac = 0
 ac dec 40 1k 100meg
 let vd = v(xdut.dp) - v(xdut.dn)
 let integ = v(xdut.vctrl)/vd

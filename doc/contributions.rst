@@ -26,7 +26,11 @@ At that commit the ``pair`` bench kept the phases to six digits, which
 resolves ``pair_err_pct`` to about 0.001 %, so every "per mV" entry of the
 section tables is rounded to about 0.001 %/mV (failure note 6.7). That is
 below 1 % of the largest entries. The bench now keeps the phases to about
-1e-7 %, and the tables have not been made again with it.
+1e-7 %, and the tables have not been made again with it. After the tables
+were made, the preamps were changed to take their reference from their own
+input (failure note 6.9). Their devices carry 0.06 % of the detector's
+0.30 % at typ and 20 MHz and less in the section tables, and the tables were
+not made again for that change either.
 
 2 Section pair
 ==============

@@ -204,11 +204,13 @@ vtune.
 
 Every figure below comes from the schematic, with estimated wire loads and the
 kit's junction areas, in the clean-clone run of the CI script on commit
-47de8b9 (section 5.1), except the follower's, which comes from a run of its
-bench after the bench was mended. The core is not drawn yet, so no figure
-comes from an extracted layout, and the model does not exist yet. The table
-gives the worst value over the corners and mismatch samples that each row
-names.
+7dae7a3 (section 5.1). That run failed only on ``loop_phase_margin``, because
+the ``loopgain`` bench left the reference's AC drive on in its final analysis
+(failure note 6.11). That row's figure comes from ``signoff sim`` of the
+mended bench at all eight points, and the whole CI run was not repeated. The
+core is not drawn yet, so no figure comes from an extracted layout, and the
+model does not exist yet. The table gives the worst value over the corners
+and mismatch samples that each row names.
 
 .. list-table::
    :header-rows: 1
@@ -221,13 +223,13 @@ names.
      - Status
    * - tracking
      - within +-3 %
-     - +2.61 %
-     - slow_hot 5 MHz, sample 1 (-0.83 to +2.61 % over 40 samples)
+     - +1.26 %
+     - fast_cold 5 MHz, sample 5 (-0.96 to +1.26 % over 40 samples)
      - met
    * - lock_time
      - at most 40 us
-     - 34.9 us
-     - slow_hot 20 MHz from the low rail (5.9 to 23.7 us elsewhere)
+     - 34.5 us
+     - slow_hot 20 MHz from the low rail (5.3 to 23.2 us elsewhere)
      - met
    * - delay_ripple
      - at most 0.5 %
@@ -236,46 +238,44 @@ names.
      - met
    * - gain_flatness
      - at most 0.4 dB
-     - 0.32 dB
+     - 0.31 dB
      - slow_cold 20 MHz, sample 3
      - met
    * - dynamic_range
      - at least 60 dB
-     - 56.2 dB
-     - fast_cold 20 MHz (57.5 to 60.2 dB at 20 MHz elsewhere, 61.6 to
-       67.0 dB at 5 MHz)
+     - 56.1 dB
+     - fast_cold 20 MHz (57.8 to 60.1 dB at the other corners at 20 MHz, 61.6 to 66.4 dB at 5 MHz)
      - missed
    * - loop_phase_margin
      - at least 60 deg
-     - 72.0 deg
-     - fast_cold 20 MHz, crossover 123 kHz (24 to 27 kHz at slow_hot)
-     - met
+     - 69.1 deg
+     - fast_cold 20 MHz, crossover 147 kHz (41 to 43 kHz at slow_hot)
+     - met, mended bench
    * - follower_phase_margin
      - at least 60 deg
      - 85.2 deg
-     - fast_cold
+     - fast_cold (85.2 to 95.5 deg)
      - met
    * - power
      - at most 4 mW
-     - 5.40 mW
+     - 5.39 mW
      - typ 20 MHz
      - missed
    * - function_typ
      - within +-3 %
-     - +0.79 %
+     - +0.31 %
      - typ 20 MHz from the low rail
      - met
    * - function
      - within +-3 %
-     - -1.94 %
-     - slow_hot 20 MHz from the low rail, still settling
+     - -1.71 %
+     - slow_hot 20 MHz from the low rail, still settling (-0.08 to +0.39 % elsewhere)
      - met
    * - startup
      - at most 40 us
-     - 36.3 us
-     - slow_hot 20 MHz (12.2 us at typ, 15.0 us at slow_cold, fast_cold
-       not read)
-     - met where read
+     - 24.4 us
+     - slow_hot 20 MHz (5.3 to 11.9 us at the other corners)
+     - met
    * - model_agreement
      - at most 1 pp
      - not measured
@@ -283,32 +283,36 @@ names.
      - open
    * - lock_40mhz (stretch)
      - within +-3 %
-     - -3.88 %
+     - -4.22 %
      - typ 40 MHz
-     - gates nothing
+     - stretch
    * - pair_mismatch
      - sigma at most 0.92 %
      - 0.89 %
-     - fast_cold 5 MHz (0.35 to 0.84 % at the other points)
+     - fast_cold 5 MHz (0.35 to 0.85 % at the other points)
      - met
    * - detector_zero
      - within +-0.3 %
-     - +0.043 %
-     - slow_hot 40 MHz
+     - +0.046 %
+     - slow_hot 5 MHz
      - met
    * - dynamic_range_band3_bottom
      - at least 60 dB
-     - 53.2 dB
-     - fast_cold 13.1 MHz
+     - 53.1 dB
+     - fast_cold 13.1 MHz (55.0 to 57.1 dB at the other corners)
      - missed
    * - tracking_harmonics
      - within +-3 %
-     - +1.74 %
-     - slow_hot 5 MHz, 3rd at 117 and 5th at 34 degrees (+0.33 to +1.74 %
-       at seven of the eight points, fast_cold 20 MHz not read)
-     - met where read
+     - +0.35 %
+     - fast_cold 5 MHz, 3rd at 117 and 5th at 34 degrees (-0.16 to +0.35 % over the eight points)
+     - met
 
-In that run the tracking samples lean positive, more so at 5 MHz (-0.04 to
+Rows marked as missed are open and listed, with their reasons, in
+``signoff/pending``. The corners are typ (tt, 3.3 V, 27 C), slow_hot (ss,
+3.0 V, 105 C), slow_cold (ss, 3.0 V, -20 C) and fast_cold (ff, 3.6 V, -20 C),
+with the passive corners of the same side.
+
+In the earlier clean-clone run on commit 47de8b9 the tracking samples lean positive, more so at 5 MHz (-0.04 to
 +2.61 %) than at 20 MHz (-0.83 to +1.33 %). At typ and 5 MHz the nominal
 +1.2 % was taken apart in design runs (failure note 6.9). About 0.65 % of it
 was a component at fref on so, locked to the reference, which vctrl's ripple
@@ -316,15 +320,9 @@ at fref put there, about 0.3 % came from the different amplitudes at mi and
 si, and the rest was not traced. The preamps have since taken their
 reference from their own input, which removed the ripple at fref. The same
 bench then gave +0.28 % at typ and 5 MHz and +0.31 % at typ and 20 MHz
-(nominal, schematic, ``signoff sim``). In that run, too, 18 of the 48
+(nominal, schematic, ``signoff sim``). In the run on 47de8b9, too, 18 of the 48
 locked-state runs started 0.2 V from lock (failure note 6.10), among them the
 slow_hot 5 MHz sample of +2.61 %.
-
-"Met where read" and "not read" mark rows of which some runs had not
-finished when this table was written. Rows marked as missed are open and listed, with their
-reasons, in ``signoff/pending``. The corners are typ (tt, 3.3 V, 27 C),
-slow_hot (ss, 3.0 V, 105 C), slow_cold (ss, 3.0 V, -20 C) and fast_cold (ff,
-3.6 V, -20 C), with the passive corners of the same side.
 
 5 Verification
 ==============
@@ -390,7 +388,7 @@ signals in ``tests/``.
 5.1 Runs
 --------
 
-The figures of section 4 come from one clean clone of commit 47de8b9, on
+The figures of section 4 come from one clean clone of commit 7dae7a3, on
 which the CI script ran the unit tests and the whole sign-off run on 8 cores.
 The CPU time of each row below is the sum of the wall times of its runs, each
 on one core, read from the run folders' file times.
@@ -405,41 +403,51 @@ on one core, read from the run folders' file times.
      - Longest run
    * - tracking
      - 40
-     - 257
-     - 11.0 min
+     - 241
+     - 9.8 min
    * - lock_time, function, delay_ripple, power, function_typ
      - 16
-     - 165
-     - 20.7 min
-   * - dynamic_range, dynamic_range_band3_bottom
-     - 12
-     - 67
-     - 7.2 min
+     - 187
+     - 20.6 min
    * - startup
      - 4
-     - 43
-     - 17.7 min
+     - 61
+     - 18.3 min
+   * - dynamic_range, dynamic_range_band3_bottom
+     - 12
+     - 56
+     - 5.9 min
+   * - tracking_harmonics
+     - 8
+     - 44
+     - 8.3 min
+   * - pair_mismatch
+     - 40
+     - 31
+     - 1.0 min
    * - loop_phase_margin
      - 8
-     - 29
-     - 5.3 min
-   * - lock_40mhz
-     - 1
-     - 14
-     - 13.5 min
+     - 25
+     - 4.1 min
    * - gain_flatness
      - 40
-     - 26
+     - 24
      - 0.8 min
+   * - detector_zero
+     - 12
+     - 14
+     - 2.0 min
+   * - lock_40mhz
+     - 1
+     - 12
+     - 12.1 min
 
-The rows took 5791 s (97 minutes) of wall time, against an aim of
-30 minutes. The planted fault of that run needed over 15 minutes more for its
-one loop run, and was replaced by a detector fault whose bench takes about
-three minutes, so the whole CI run is expected near 105 minutes. The loop runs dominate: the netlist grew from 199 to 291 MOS
-devices and a 20 us locked run now takes 4 to 11 minutes (failure note 6.4).
-The reference harmonics were not varied beyond the worst phases of the own
-row ``tracking_harmonics``. The CI run of commit c377d28, with the same
-circuits and the detector fault, took 5749 s in all.
+The whole CI run took 93.7 minutes of wall time (696 core-minutes for the
+rows and 152 s for the planted fault), against an aim of 30 minutes. The loop
+runs dominate: the netlist grew from 199 to 291 MOS devices, and a 20 us
+locked run takes 4 to 10 minutes (failure note 6.4). The reference
+harmonics were not varied beyond the worst phases of the own row
+``tracking_harmonics``.
 
 5.2 Design runs outside CI
 --------------------------

@@ -212,8 +212,9 @@ in the table below. The figures are schematic.
      - Locked-state rows start from the master's trim point and run 20 us;
        rail and start-up runs stop at 45 us.
      - The recorded time of the whole run in the datasheet: 97 minutes
-       for the rows on 8 cores, with the CPU time of each row, and 5749 s
-       for the whole CI run of commit c377d28.
+       for the rows on 8 cores in the run on commit 47de8b9, and 93.7
+       minutes for the whole CI run on commit 7dae7a3, with the CPU time of
+       each row.
    * - R16
      - Slow_hot, 20 MHz, from the high rail. Kp falls by half on the clamp's
        knee and lock stretches to 24 to 30 us.
@@ -223,6 +224,6 @@ in the table below. The figures are schematic.
        early onset. A Kc four times larger was tried and not adopted,
        because f90 then sagged by up to 2.7 % near the high rail (failure
        note 3.5).
-     - Row ``lock_time`` at slow_hot, 20 MHz: 17.4 us from the high rail
-       and 34.9 us from the low rail in the clean-clone run on commit
-       47de8b9.
+     - Row ``lock_time`` at slow_hot, 20 MHz: 17.7 us from the high rail
+       and 34.5 us from the low rail in the clean-clone run on commit
+       7dae7a3.

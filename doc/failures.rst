@@ -549,3 +549,21 @@ and ``loopgain`` benches on the schematic, nominal, at 20 MHz.
           41.4 kHz and 83.4 degrees at slow_hot and 20 MHz, and 143.5 kHz
           and 69.4 degrees at fast_cold and 20 MHz (design runs of scratch
           copies with the fix).
+
+6.11 Loop margin of -175 degrees after the preamp change
+--------------------------------------------------------
+
+:Symptom: In the clean-clone run on commit 7dae7a3 the ``loopgain`` bench
+          gave crossovers of 180 to 420 kHz with margins near -170 degrees at
+          typ, slow_cold 20 MHz and fast_cold, while the loop's own step and
+          lock runs stayed well damped. The V2 path's shape showed +7 dB and
+          -221 degrees at 300 kHz, against -0.007 dB and -3 degrees before.
+:Cause:   The reference source kept its AC drive of 0.2 V, meant for the
+          trim search, in the bench's final AC analysis. With the preamps'
+          references now taken from their own inputs through 400 kHz
+          low-passes, that drive reached the detector's small-signal path
+          and v2m below 1 MHz, and both corrupted the measured shapes.
+:Fix:     The AC drive is set to zero before the final analysis. At typ and
+          20 MHz the bench then gives 112 kHz and 73.0 degrees on the present
+          circuit, and 107 kHz and 73.7 degrees on the circuit of commit
+          47de8b9, as before.
