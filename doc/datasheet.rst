@@ -204,7 +204,8 @@ vtune.
 
 Every figure below comes from the schematic, with estimated wire loads and the
 kit's junction areas, in the clean-clone run of the CI script on commit
-7dae7a3 (section 5.1). That run failed only on ``loop_phase_margin``, because
+7dae7a3 (section 5.1). Apart from the rows listed in ``signoff/pending``,
+that run failed only on ``loop_phase_margin``, because
 the ``loopgain`` bench left the reference's AC drive on in its final analysis
 (failure note 6.11). That row's figure comes from ``signoff sim`` of the
 mended bench at all eight points, and the whole CI run was not repeated. The

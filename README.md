@@ -20,7 +20,7 @@ Each block is one hand-written SPICE subcircuit in `circuits/`. The datasheet, `
 
 ## Results
 
-All figures below come from the schematic (estimated wire loads, kit junction areas). Unless the row says otherwise they come from the clean-clone run of `.ci/run` on commit 7dae7a3, whose sign-off part ran every row's runs (schematic, fixed-seed mismatch samples) in 93.7 minutes on 8 cores. That run failed only on `loop_phase_margin`, because the `loopgain` bench left the reference's AC drive on in its final analysis (failure note 6.11). The bench was mended in the next commit, and that row's figure comes from a `signoff sim` run of the mended bench at all eight points. The whole `.ci/run` was not repeated on the mended commit. No figure comes from an extracted layout yet, and the model is not built yet. Rows that miss are listed with their reasons in `signoff/pending`.
+All figures below come from the schematic (estimated wire loads, kit junction areas). Unless the row says otherwise they come from the clean-clone run of `.ci/run` on commit 7dae7a3, whose sign-off part ran every row's runs (schematic, fixed-seed mismatch samples) in 93.7 minutes on 8 cores. Apart from the rows listed in `signoff/pending`, that run failed only on `loop_phase_margin`, because the `loopgain` bench left the reference's AC drive on in its final analysis (failure note 6.11). The bench was mended in the next commit, and that row's figure comes from a `signoff sim` run of the mended bench at all eight points. The whole `.ci/run` was not repeated on the mended commit. No figure comes from an extracted layout yet, and the model is not built yet. Rows that miss are listed with their reasons in `signoff/pending`.
 
 | Row | Limit | Worst | Where | Status |
 |-----|-------|-------|-------|--------|
