@@ -21,7 +21,7 @@ XC_ib    ib     vss    cap_cmim     w=10u   l=10u          $ 150 fF
 * is the same in every preamp, so it cancels between the two ports. The
 * resistor's end capacitance loads the section node, so it is kept short.
 XR_rf    in     rf     vss    rppd         w=0.5u  l=385u  $ 200 kOhm, about 18 fF at the node end
-XC_rf    rf     vss    cap_cmim     w=37u   l=37u          $ 2 pF
+XC_rf    rf     vss    cap_cmim     w=37u   l=37u          $ 2 pF, 400 kHz with XR_rf, well below 5 MHz
 
 * ------------------------------------------------------------------------------
 * Stage

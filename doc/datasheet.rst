@@ -455,7 +455,8 @@ harmonics were not varied beyond the worst phases of the own row
 
 The crossings of the corner ranges, the contribution tables and the step
 check of the loop are make targets, run once on the schematic of commit
-c377d28. The crossings rerun each block's shortest bench with the kit's
+c377d28, before the preamps took their reference from their own input
+(commit 7dae7a3). They have not been run again since. The crossings rerun each block's shortest bench with the kit's
 corner libraries, temperature and supply exchanged by ``tools/crossing.py``.
 Their figures are kept in ``doc/results/crossings.txt`` and summarised in the
 table below.
