@@ -7,7 +7,7 @@ SIGNOFF  ?= signoff
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER   ?= typ
 
-.PHONY: all test unit signoff loop pending plots tables crossings step clean
+.PHONY: all test unit signoff loop pending plots tables crossings step step_loop step_loopgain clean
 
 all: test
 
@@ -35,12 +35,19 @@ pending:
 # ------------------------------------------------------------------------------
 
 loop:
-	$(SIGNOFF) sim signoff/hueco_bias.toml loop --corner $(CORNER) --samples 0 --at fref=20e6 --at vstart=0
+	$(SIGNOFF) sim signoff/hueco_bias.toml loop --corner $(CORNER) --samples 0 --at fref=20e6 --at vstart=0 \
+	  --at h3=0 --at h5=0 --at p3=0 --at p5=0
 
 # A fref step of 1 % in the locked loop, against the loopgain bench's margin.
-step:
+# signoff sim exits non-zero while any row misses, so run it as make -k step.
+step: step_loop step_loopgain
+
+step_loop:
 	$(SIGNOFF) sim signoff/hueco_bias.toml loop -j 1 --corner $(CORNER) --samples 0 \
-	  --at fref=20e6 --at fstep=0.01 --at vstart=-1 --at h3=0 --at h5=0 --out build/step/loop
+	  --at fref=20e6 --at fstep=0.01 --at vstart=-1 --at h3=0 --at h5=0 --at p3=0 --at p5=0 \
+	  --out build/step/loop
+
+step_loopgain:
 	$(SIGNOFF) sim signoff/hueco_bias.toml loopgain -j 1 --corner $(CORNER) \
 	  --at fref=20e6 --out build/step/loopgain
 
@@ -64,7 +71,7 @@ doc/contributions/pair_%.txt:
 	$(SIGNOFF) sim signoff/hueco_bias.toml pair -j 1 --corner $(TCORNER) --samples 0 \
 	  --at fref=$(TFREF) --out $(TABLES)/pair_$*
 	$(CONTRIBUTION) $$(ls -d $(TABLES)/pair_$*/spec/pair/*/) --figure pair_err_pct \
-	  --under xdut.xpair --under xdut.xpre --under xdut.xsig --param trim=0 --fix vhold_v=vhold \
+	  --under xdut.xpair --under xdut.xpre --under xdut.xsig --under xdut.xbias --param trim=0 --fix vhold_v=vhold \
 	  --out $(TABLES)/pair_$*/contribution --table $@ \
 	  --title "Section pair, $*, nominal schematic (pair bench, tools/contribution.py)"
 

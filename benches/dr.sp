@@ -35,26 +35,11 @@ Lhold   xdut.vctrl hold {lhold}
 Vhold   hold  0  {vhold}
 
 .control
-* trim vhold so that the slave is at 90 degrees at fref
-set lo = 0.4
-set hi = 2.8
-repeat 16
-  let mid = ($lo + $hi)/2
-  alterparam vhold = $&mid
-  reset
-  ac lin 1 $&fref $&fref
-  let ph = cphase(v(xdut.so)/v(xdut.si))
-  if ph > 0
-    let ph = ph - 2*pi
-  end
-  if ph < -pi/2
-    set lo = "$&mid"
-  else
-    set hi = "$&mid"
-  end
-  destroy
-end
-let mid = ($lo + $hi)/2
+* slave to 90 degrees at fref
+set trim_out = so
+set trim_in = si
+set trim_tol = 1e-3
+.include benches/trim_illinois.inc
 alterparam vhold = $&mid
 
 * noise at so from 100 kHz to fref, vctrl held hard: with no reference tone in

@@ -35,61 +35,11 @@ Lhold   xdut.vctrl hold 1G
 Vhold   hold  0  {vhold}
 
 .control
-* trim vhold so that the slave is at 90 degrees at fref: bisection until both
-* signs are seen, then false-position steps (Illinois)
-let vlo = 0.4
-let vhi = 2.8
-let elo = 0
-let ehi = 0
-let known = 0
-let side = 0
-let mid = 1.4
-let count = 0
-while count < 14
-  if known = 3
-    let mid = vlo - elo*(vhi - vlo)/(ehi - elo)
-  else
-    let mid = (vlo + vhi)/2
-  end
-  alterparam vhold = $&mid
-  reset
-  ac lin 1 $&fref $&fref
-  let ph = cphase(v(xdut.so)/v(xdut.si))
-  if ph > 0
-    let ph = ph - 2*pi
-  end
-  set ph = "$&ph"
-  destroy
-  let emid = $&fref/tan(-$ph/2) - $&fref
-  if abs(emid) < 1e-3*$&fref
-    break
-  end
-  if emid > 0
-    let vhi = mid
-    let ehi = emid
-    if side = 1
-      let elo = elo/2
-    end
-    let side = 1
-    if known < 2
-      let known = known + 2
-    end
-  else
-    let vlo = mid
-    let elo = emid
-    if side = -1
-      let ehi = ehi/2
-    end
-    let side = -1
-    if known = 0
-      let known = 1
-    end
-    if known = 2
-      let known = 3
-    end
-  end
-  let count = count + 1
-end
+* slave to 90 degrees at fref
+set trim_out = so
+set trim_in = si
+set trim_tol = 1e-3
+.include benches/trim_illinois.inc
 
 alterparam vhold = $&mid
 reset

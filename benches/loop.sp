@@ -53,57 +53,9 @@ Rhold   hl    hold {rhold}
 Vhold   hold  0  {vinit}
 
 .control
-* trim search: master at 90 degrees, when the run starts from lock
-* The master's 90-degree frequency is nearly linear in vctrl, so a secant
-* search on f90 = fref / tan(-phase/2) needs few operating points, and each
-* of them costs seconds of gmin stepping here. A phase beyond -180 degrees
-* counts as f90 = fref/10, which still drives the search upward.
+* master at 90 degrees, when the run starts from lock
 if vstart < 0
-  let vnext = 0.4*vsupply
-  set vp = "$&vnext"
-  set va = 0
-  set fa = 0
-  set vb = 0
-  set fb = 0
-  set count = 0
-  repeat 7
-    alter vhold dc = $vp
-    ac lin 1 $&fref $&fref
-    let ph = cphase(v(xdut.mo)/v(xdut.mi))
-    if ph > 0
-      let ph = ph - 2*pi
-    end
-    let fp = fref/10
-    if ph > -pi
-      let fp = fref/tan(-ph/2)
-    end
-    set fp = "$&fp"
-    destroy
-    set va = "$vb"
-    set fa = "$fb"
-    set vb = "$vp"
-    set fb = "$fp"
-    let vnext = 0.5*vsupply
-    if $count > 0
-      let vnext = $vb + 0.2
-      if abs($fb - $fa) > 1e-6*fref
-        let vnext = $vb + (fref - $fb)*($vb - $va)/($fb - $fa)
-      end
-    end
-    * Once converged, two equal points would take the step above.
-    if abs($fb - fref) < 1e-4*fref
-      let vnext = $vb
-    end
-    if vnext < 0.1
-      let vnext = 0.1
-    end
-    if vnext > vsupply - 0.1
-      let vnext = vsupply - 0.1
-    end
-    set vp = "$&vnext"
-    let count = $count + 1
-    set count = "$&count"
-  end
+.include benches/trim_secant.inc
   let ferr = 100*($fb/fref - 1)
   echo "vtrim_v = $vp"
   echo "trim_err_pct = $&ferr"

@@ -41,52 +41,8 @@ Iinjp   0 xdut.dp dc 0 ac 0.5n
 Iinjn   xdut.dn 0 dc 0 ac 0.5n
 
 .control
-* master at 90 degrees, by a secant search on f90 = fref / tan(-phase/2)
-let vnext = 0.4*vsupply
-set vp = "$&vnext"
-set va = 0
-set fa = 0
-set vb = 0
-set fb = 0
-set count = 0
-repeat 7
-  alter vhold dc = $vp
-  ac lin 1 $&fref $&fref
-  let ph = cphase(v(xdut.mo)/v(xdut.mi))
-  if ph > 0
-    let ph = ph - 2*pi
-  end
-  let fp = fref/10
-  if ph > -pi
-    let fp = fref/tan(-ph/2)
-  end
-  set fp = "$&fp"
-  destroy
-  set va = "$vb"
-  set fa = "$fb"
-  set vb = "$vp"
-  set fb = "$fp"
-  let vnext = 0.5*vsupply
-  if $count > 0
-    let vnext = $vb + 0.2
-    if abs($fb - $fa) > 1e-6*fref
-      let vnext = $vb + (fref - $fb)*($vb - $va)/($fb - $fa)
-    end
-  end
-  * Once converged, two equal points would take the step above.
-  if abs($fb - fref) < 1e-4*fref
-    let vnext = $vb
-  end
-  if vnext < 0.1
-    let vnext = 0.1
-  end
-  if vnext > vsupply - 0.1
-    let vnext = vsupply - 0.1
-  end
-  set vp = "$&vnext"
-  let count = $count + 1
-  set count = "$&count"
-end
+* master at 90 degrees
+.include benches/trim_secant.inc
 let vlock = $vp
 
 * detector slope, vctrl held hard on either side

@@ -37,64 +37,14 @@ Vhold   hold  0  {vhold}
 Cquiet  xdut.vctrl 0 1u
 
 .control
-* master to 90 degrees at fref, reference driven alone. The search bisects
-* until it has seen both signs, then takes false-position steps (Illinois).
-* The slave is compared with the master's own phase, so the trim need not be
-* exact.
-let vlo = 0.4
-let vhi = 2.8
-let elo = 0
-let ehi = 0
-let known = 0
-let side = 0
+* master to 90 degrees at fref, reference driven alone. The slave is compared
+* with the master's own phase, so the trim need not be exact.
 let mid = $&vgiven
 if $&trim > 0
-  let count = 0
-  while count < 14
-    if known = 3
-      let mid = vlo - elo*(vhi - vlo)/(ehi - elo)
-    else
-      let mid = (vlo + vhi)/2
-    end
-    alterparam vhold = $&mid
-    reset
-    ac lin 1 $&fref $&fref
-    let ph = cphase(v(xdut.mo)/v(xdut.mi))
-    if ph > 0
-      let ph = ph - 2*pi
-    end
-    set ph = "$&ph"
-    destroy
-    let emid = $&fref/tan(-$ph/2) - $&fref
-    if abs(emid) < 1e-4*$&fref
-      break
-    end
-    if emid > 0
-      let vhi = mid
-      let ehi = emid
-      if side = 1
-        let elo = elo/2
-      end
-      let side = 1
-      if known < 2
-        let known = known + 2
-      end
-    else
-      let vlo = mid
-      let elo = emid
-      if side = -1
-        let ehi = ehi/2
-      end
-      let side = -1
-      if known = 0
-        let known = 1
-      end
-      if known = 2
-        let known = 3
-      end
-    end
-    let count = count + 1
-  end
+  set trim_out = mo
+  set trim_in = mi
+  set trim_tol = 1e-4
+.include benches/trim_illinois.inc
 end
 
 * master phase at the final vhold

@@ -4,14 +4,15 @@
 * Mc turns vtune into 2 Itune = Kc (vtune - Vtc)^2, which runs through a replica
 * of two core PMOS pairs, so every core branch rests at Itune and
 * w0 = 4 sqrt(K Kc) (vtune - Vtc) / C is linear in vtune. A floor current
-* keeps the stack alive at the low rail. At the high rail the clamp follower
+* keeps the stack alive at the low rail. Its gate line vfl is shared by master
+* and slave, so that the two floors differ only by their own XMNf. At the high rail the clamp follower
 * holds v2n at a headroom replica of the core's NMOS mirror, so V2 stops where
 * the core's M2 would leave saturation, at any supply and corner.
 * Loads outside the pair take mid and v2c, quarter-current copies of the
 * replica, because signal from their gates on mr or v2n would move one
 * section's V2 at fref.
 
-.subckt converter vdd vss vtune v2n v2c mid vcn vcp ib
+.subckt converter vdd vss vtune v2n v2c mid vcn vcp ib vfl
 
 * ------------------------------------------------------------------------------
 * V2 replica stack
@@ -43,11 +44,9 @@ XCm     mid  vdd  cap_cmim w=26u l=26u                     $ 1 pF
 XCc     v2c  vdd  cap_cmim w=26u l=26u                     $ 1 pF
 
 * ------------------------------------------------------------------------------
-* Reference, floor bias and tap cascode bias
+* Reference and tap cascode bias
 * ------------------------------------------------------------------------------
 XMPi    ib   ib   vdd  vdd  sg13_hv_pmos w=8u  l=4u        $ takes the 10 uA reference
-XMPf    vfl  ib   vdd  vdd  sg13_hv_pmos w=2u  l=4u        $ 2.5 uA, floor devices large for matching
-XMNfl   vfl  vfl  vss  vss  sg13_hv_nmos w=2u  l=16u       $ a seventh of XMNf, so the floor is 17.5 uA
 XMPp    vcp  ib   vdd  vdd  sg13_hv_pmos w=1u  l=2u        $ 2.5 uA
 XMNp    vcp  vcp  vss  vss  sg13_hv_nmos w=0.5u l=4u       $ tap cascode bias, 1.2 V
 XCp     vcp  vss  cap_cmim w=26u l=26u                     $ 1 pF takes up the tap swing through Cgd

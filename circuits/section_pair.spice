@@ -21,7 +21,7 @@
 * ------------------------------------------------------------------------------
 * Master
 * ------------------------------------------------------------------------------
-Xconvm  vdd vss vtune v2m v2nm midm vcnm vcpm ibm converter
+Xconvm  vdd vss vtune v2m v2nm midm vcnm vcpm ibm vfl converter
 Xapm    vdd vss mi mo tapm v2m vcnm vcpm band1 band0 allpass
 Xdumm   vdd vss mo v2m vcnm tap_dummy
 XMtb    tapm ibm  vdd  vdd  sg13_hv_pmos w=4u  l=2u        $ 10 uA from the converter's reference
@@ -30,9 +30,19 @@ XMtl    tapm tapm vss  vss  sg13_hv_nmos w=4u  l=2u        $ holds the master's 
 * ------------------------------------------------------------------------------
 * Slave
 * ------------------------------------------------------------------------------
-Xconvs  vdd vss vtune v2ns v2cs mids vcns vcps ibs converter
+Xconvs  vdd vss vtune v2ns v2cs mids vcns vcps ibs vfl converter
 Xaps    vdd vss si so sig_out v2ns vcns vcps band1 band0 allpass
 Xdums   vdd vss so v2ns vcns tap_dummy
+
+* ------------------------------------------------------------------------------
+* Shared floor bias
+* ------------------------------------------------------------------------------
+* One gate line for both converters' floor devices. With a chain of its own in
+* each converter, the floors differed through five devices and the two 10 uA
+* references, which took 0.47 % sigma of the pair's tracking at fast_cold 5 MHz.
+XMPf    vfl  ibm  vdd  vdd  sg13_hv_pmos w=2u  l=4u        $ 2.5 uA from the master's reference
+XMNfl   vfl  vfl  vss  vss  sg13_hv_nmos w=2u  l=16u       $ a seventh of XMNf, so each floor is 17.5 uA
+XCfl    vfl  vss  cap_cmim w=26u l=26u                     $ 1 pF keeps the slave's V2 signal off the master
 
 * ------------------------------------------------------------------------------
 * Detector-input replicas on the slave
