@@ -84,7 +84,8 @@ at Itune and
 
 linear in vtune. A 17.5 uA floor holds the master's 90-degree frequency near
 a quarter of its band top at the low rail, so that the detector still sees a
-usable reference there. At the high rail a follower holds v2n at a replica of
+usable reference there. The floor devices of master and slave share one gate
+line, so the two floors differ only by their own mismatch. At the high rail a follower holds v2n at a replica of
 the core's NMOS mirror, so V2 stops where the core would leave saturation at
 any supply and corner. Quarter-current copies of V2 and of the sections'
 quiescent level (``v2c`` and ``mid``) feed the prefilter and the input
@@ -454,10 +455,12 @@ harmonics were not varied beyond the worst phases of the own row
 --------------------------
 
 The crossings of the corner ranges, the contribution tables and the step
-check of the loop are make targets, run once on the schematic of commit
-c377d28, before the preamps took their reference from their own input
-(commit 7dae7a3). They have not been run again since. The crossings rerun each block's shortest bench with the kit's
-corner libraries, temperature and supply exchanged by ``tools/crossing.py``.
+check of the loop are make targets. The crossings were run once on the
+schematic of commit c377d28, before the preamps took their reference from
+their own input (commit 7dae7a3), and have not been run again. The tables and
+the step check were run again on the schematic of commit f9bc025. The
+crossings rerun each block's shortest bench with the kit's corner libraries,
+temperature and supply exchanged by ``tools/crossing.py``.
 Their figures are kept in ``doc/results/crossings.txt`` and summarised in the
 table below.
 
@@ -488,13 +491,15 @@ bcs, 105 C, 3.0 V), slow_mos_fast_passives (ss, bcs, 105 C, 3.0 V) and
 fast_mos_slow_passives (ff, wcs, -20 C, 3.6 V). Every block works at each of
 them, so no row was added.
 
-The step check (``make step``) steps fref by 1 % in the locked loop at typ
-and 20 MHz. vctrl rose by 9.9 mV with a 10 to 90 % time of 2.3 us and an
-overshoot of 2.2 % (averaged over one fref period). The ``loopgain`` bench
-gives 107 kHz and 73.7 degrees there. A loop of that crossover and margin
-would rise in 3.3 us and overshoot by about 0.1 %, so the drawn loop is about
-1.4 times faster and a few degrees less damped than the bench (failure
-note 6.3). The contribution tables are in the contribution document.
+The step check (``make -k step``) steps fref by 1 % in the locked loop at
+typ and 20 MHz. vctrl rose by 10.2 mV with a 10 to 90 % time of 2.1 us and an
+overshoot of 0.26 % (averaged over one fref period, 0.97 % with the ripple).
+The ``loopgain`` bench gives 112 kHz and 73.0 degrees there. A loop of that
+crossover and margin would rise in about 3.1 us and overshoot by about 0.1 %,
+so the drawn loop is about 1.5 times faster than the bench predicts and
+close to its damping (failure note 6.3). On commit c377d28, before the
+preamp change, the same check had given 2.3 us and 2.2 %. The contribution
+tables are in the contribution document.
 
 5.3 Plots
 ---------

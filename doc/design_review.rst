@@ -182,9 +182,10 @@ in the table below. The figures are schematic.
      - Own row ``pair_mismatch`` (``pair`` bench, every corner, 5 and
        20 MHz, five samples, sigma at most 0.92 %): 0.89 % at fast_cold and
        5 MHz, 0.35 to 0.84 % at the other points, in the clean-clone run on
-       commit 47de8b9. Contribution tables in the contribution document:
-       0.91 % for the pair at fast_cold and 5 MHz (core 0.83 %, converter
-       0.37 %, most of it the floor chain) and 0.60 % at typ and 20 MHz.
+       commit 47de8b9. Contribution tables in the contribution document,
+       made on commit f9bc025 after the two converters' floors were given
+       one gate line: 0.85 % for the pair at fast_cold and 5 MHz (core
+       0.83 %, converter 0.19 %) and 0.57 % at typ and 20 MHz.
    * - R13
      - Any corner, worst at 5 MHz. Hard-switched ports compare zero
        crossings, and a -46 dBc 3rd and 5th at their worst phases give up
@@ -204,7 +205,8 @@ in the table below. The figures are schematic.
        100 MHz.
      - Row ``power``: 5.40 mW at typ and 20 MHz, missed and listed.
        Contribution tables of the detector (0.26 % at fast_cold and 5 MHz,
-       0.30 % at typ and 20 MHz) in the contribution document.
+       0.29 % at typ and 20 MHz, commit f9bc025) in the contribution
+       document.
    * - R15
      - 60 locked-state runs, 16 rail runs and 4 start-up runs take about
        41 minutes on 8 cores.

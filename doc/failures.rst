@@ -235,6 +235,26 @@ named.
 :Fix:     Versions are compared by the sigma of their samples and by their
           contribution tables, never sample by sample.
 
+3.7 Master and slave floors from separate chains
+------------------------------------------------
+
+:Symptom: The contribution tables at fast_cold and 5 MHz put the converter's
+          term at 0.37 %, above its 0.2 % line, mostly in the floor devices
+          XMPf, XMNfl and XMPi. A table of the bias block, which the earlier
+          tables had left out, added 0.35 % from the two 10 uA copies XM8 and
+          XM9 that feed the two converters' references.
+:Cause:   Each converter made its 17.5 uA floor from its own reference
+          through four devices, so the two floors differed by the sum of
+          their mismatches. At fast_cold and 5 MHz the floor is a large part
+          of Itune.
+:Fix:     Both converters' floor devices XMNf share one gate line, set by a
+          single XMPf and XMNfl in section_pair from the master's reference,
+          with 1 pF on it. The floors now differ only by the two XMNf. The
+          converter's term fell to 0.19 %, and the pair's table total from
+          about 0.98 to 0.85 % at fast_cold and 5 MHz. Five samples of the
+          pair bench gave 0.86 % sigma there, against 0.89 % before. The
+          pair tables now take in the bias block.
+
 4 Detector, revision 3
 ======================
 
@@ -415,7 +435,11 @@ and ``loopgain`` benches on the schematic, nominal, at 20 MHz.
           would rise in 3.3 us and overshoot by about 0.1 %, so the real loop
           is about 1.4 times faster and a few degrees less damped than the
           bench says (an overshoot of 2 to 3 % fits about 66 degrees). The
-          bench is kept, and its margin is read with that allowance.
+          bench is kept, and its margin is read with that allowance. On
+          commit f9bc025, after the preamp change of note 6.9, the same step
+          gave 10.2 mV, 2.1 us and 0.26 % (0.97 % with the ripple) against
+          112 kHz and 73.0 degrees, so most of the extra overshoot had come
+          from the preamps' reference.
 
 6.4 Transients four times slower
 --------------------------------
