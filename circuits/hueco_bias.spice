@@ -14,6 +14,7 @@
 .include multiplier.spice
 .include integrator.spice
 .include follower.spice
+.include acquisition.spice
 
 .subckt hueco_bias vdd vss ibias ref sig_in sig_out vtune band1 band0
 
@@ -42,6 +43,12 @@ Xmult   vdd vss xp xn yp yn dp dn ib_mult multiplier
 * ------------------------------------------------------------------------------
 Xint    vdd vss dn dp vctrl ib_int integrator              $ dp above dn means too little lag, so vctrl falls
 Xfol    vdd vss vctrl vtune vtune ib_fol follower
+
+* ------------------------------------------------------------------------------
+* Acquisition
+* ------------------------------------------------------------------------------
+* Kept last, because the kit draws mismatch in netlist order.
+Xacq    vdd vss vtune v2nm ib_cm acquisition
 
 * wire estimates
 Cw_vctrl vctrl vss 20f

@@ -200,6 +200,13 @@ folded-cascode OTA with rppd degeneration integrates the detector output on
 10 pF into vctrl, and a two-stage Miller follower inside the loop drives
 vtune.
 
+Below Vtc the prefilter's poles would follow the master down to its floor,
+and mi would fall to about 12 mV at slow_hot, too little to switch the quads.
+The ``acquisition`` block therefore pulls 3.8 uA from the prefilter's V2 copy
+while the converter's Mc is off. A copy of Mc releases it once Mc carries
+about 6 uA, a third of its current at the lowest lock point, so it is off at
+lock (failure note 6.12).
+
 4 Characteristics
 =================
 

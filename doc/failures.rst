@@ -222,8 +222,10 @@ named.
           low rail at slow_hot and 20 MHz took 30.8 us, because the
           master waits at its floor while vctrl creeps up to Vtc. A wider
           clamp (40/1) and a clamp gated by vcn both took current too early.
-:Fix:     None yet. A clamp whose level follows Itune, and a faster climb
-          through the dead zone below Vtc, are the open items.
+:Fix:     None yet for Kp near the band top, and the crossover at slow_hot
+          stays at 41 to 43 kHz. A clamp whose level follows Itune is the
+          open item. The slow climb from the low rail was a different cause,
+          mended in note 6.12.
 
 3.6 Mismatch draws shift with the netlist
 -----------------------------------------
@@ -233,7 +235,13 @@ named.
 :Cause:   The kit draws each device's mismatch in netlist order, so adding or
           removing one device moves every later draw.
 :Fix:     Versions are compared by the sigma of their samples and by their
-          contribution tables, never sample by sample.
+          contribution tables, never sample by sample. Even the sigma of five
+          samples moves with the draws. Four devices that carry picoamperes
+          at lock, placed inside the converter, took the pair's sigma at
+          fast_cold and 5 MHz from 0.89 to 1.24 %, and the same devices
+          placed last in the top level left every sample within 0.001
+          percentage points. New devices that do not belong to a section are
+          therefore placed last.
 
 3.7 Master and slave floors from separate chains
 ------------------------------------------------
@@ -591,3 +599,28 @@ and ``loopgain`` benches on the schematic, nominal, at 20 MHz.
           20 MHz the bench then gives 112 kHz and 73.0 degrees on the present
           circuit, and 107 kHz and 73.7 degrees on the circuit of commit
           47de8b9, as before.
+
+6.12 Slow climb from the low rail at slow_hot
+---------------------------------------------
+
+:Symptom: From the low rail at slow_hot and 20 MHz, vctrl climbed at about
+          34 mV/us and the loop locked in 34.5 us, against 9.8 us at typ.
+:Cause:   Below Vtc the prefilter's poles follow the master down to its
+          floor, whose 90-degree frequency is 3.2 MHz at slow_hot and 7.3 MHz
+          at typ. mi fell to 12.4 mV (21.9 mV at typ), the multiplier ports
+          to 76 mV, and the quads no longer switched, so their averaged
+          output fell as the square of the amplitude (-71 mV against
+          -253 mV). The master's phase (-163 degrees), the preamp gain and
+          the integrator's gm were not the limit. A higher floor was not an
+          option, since its 90-degree frequency is already 3.3 MHz at
+          fast_cold against the 5 MHz lock point.
+:Fix:     The ``acquisition`` block pulls 3.8 uA from the master converter's
+          V2 copy, which feeds the prefilter alone, while Mc is off. A copy
+          of Mc at a sixteenth of its width takes its 0.35 uA reference over
+          once Mc carries about 6 uA, and Mc carries 20 uA at the lowest lock
+          point (fast_cold, 5 MHz), where the pull measured 2 pA. In design
+          runs on the circuit before the change of note 3.7, lock from
+          the low rail at slow_hot took 18.4 us at 20 MHz and 16.1 us at
+          5 MHz (was 23.2 us). The locked state did not move: trim point
+          within 0.1 mV, loopgain within 1 %, and the pair samples within
+          0.001 percentage points.

@@ -16,7 +16,7 @@ mi, mo ─► preamp x2 ─► multiplier (two Gilbert cells, x and y interchang
 band1, band0 ─► capacitor banks    ibias ─► bias (bench-current mirrors, constant-gm core) ─► every block
 ```
 
-Each block is one hand-written SPICE subcircuit in `circuits/`. The datasheet, `doc/datasheet.rst`, gives the pins, the tuning law, the bands and every figure with its source. The mismatch contribution tables of the section pair and the detector are in `doc/contributions.rst`.
+While vtune is below the converter's threshold, a small `acquisition` block raises the prefilter's poles, so that the reference still switches the multiplier during lock from the low rail. Each block is one hand-written SPICE subcircuit in `circuits/`. The datasheet, `doc/datasheet.rst`, gives the pins, the tuning law, the bands and every figure with its source. The mismatch contribution tables of the section pair and the detector are in `doc/contributions.rst`.
 
 ## Results
 
@@ -62,7 +62,7 @@ Design runs outside CI, each writing its result into `doc/`:
 |--------|--------------|
 | `make tables` | Mismatch contribution tables of the section pair and the detector at fast_cold 5 MHz and typ 20 MHz (`tools/contribution.py`) |
 | `make crossings` | Each block's shortest bench at the crossings of the corner ranges (`tools/crossing.py`) |
-| `make step` | A 1 % step of fref in the locked loop, beside the `loopgain` bench |
+| `make -k step` | A 1 % step of fref in the locked loop, beside the `loopgain` bench |
 
 ## Required tools
 
