@@ -71,7 +71,9 @@ cap_cmim and is not in these tables.
 
 The sums are compared with the plan's lines in the table below. The pair's
 sample sigma comes from five fixed-seed samples of the ``pair`` bench at
-fast_cold and 5 MHz, run by ``signoff sim`` on the same circuits. A sigma from
+fast_cold and 5 MHz, run by ``signoff sim`` on the same circuits. The
+clean-clone run on commit cbd5b3d, which adds only the ``acquisition`` block
+outside the pair, gave the same 0.86 %. A sigma from
 five samples is itself uncertain by about a third.
 
 .. list-table::

@@ -212,14 +212,10 @@ lock (failure note 6.12).
 
 Every figure below comes from the schematic, with estimated wire loads and the
 kit's junction areas, in the clean-clone run of the CI script on commit
-7dae7a3 (section 5.1). Apart from the rows listed in ``signoff/pending``,
-that run failed only on ``loop_phase_margin``, because
-the ``loopgain`` bench left the reference's AC drive on in its final analysis
-(failure note 6.11). That row's figure comes from ``signoff sim`` of the
-mended bench at all eight points, and the whole CI run was not repeated. The
-core is not drawn yet, so no figure comes from an extracted layout, and the
-model does not exist yet. The table gives the worst value over the corners
-and mismatch samples that each row names.
+cbd5b3d (section 5.1). That run failed only on the rows listed in
+``signoff/pending``. The core is not drawn yet, so no figure comes from an
+extracted layout, and the model does not exist yet. The table gives the worst
+value over the corners and mismatch samples that each row names.
 
 .. list-table::
    :header-rows: 1
@@ -232,13 +228,13 @@ and mismatch samples that each row names.
      - Status
    * - tracking
      - within +-3 %
-     - +1.26 %
-     - fast_cold 5 MHz, sample 5 (-0.96 to +1.26 % over 40 samples)
+     - +1.42 %
+     - fast_cold 5 MHz, sample 4 (-1.34 to +1.42 % over 40 samples)
      - met
    * - lock_time
      - at most 40 us
-     - 34.5 us
-     - slow_hot 20 MHz from the low rail (5.3 to 23.2 us elsewhere)
+     - 18.4 us
+     - slow_hot 20 MHz from the low rail (4.7 to 18.0 us elsewhere)
      - met
    * - delay_ripple
      - at most 0.5 %
@@ -252,14 +248,14 @@ and mismatch samples that each row names.
      - met
    * - dynamic_range
      - at least 60 dB
-     - 56.1 dB
-     - fast_cold 20 MHz (57.8 to 60.1 dB at the other corners at 20 MHz, 61.6 to 66.4 dB at 5 MHz)
+     - 56.2 dB
+     - fast_cold 20 MHz (57.9 to 60.1 dB at the other corners at 20 MHz, 62.1 to 66.4 dB at 5 MHz)
      - missed
    * - loop_phase_margin
      - at least 60 deg
-     - 69.1 deg
+     - 69.0 deg
      - fast_cold 20 MHz, crossover 147 kHz (41 to 43 kHz at slow_hot)
-     - met, mended bench
+     - met
    * - follower_phase_margin
      - at least 60 deg
      - 85.2 deg
@@ -267,23 +263,23 @@ and mismatch samples that each row names.
      - met
    * - power
      - at most 4 mW
-     - 5.39 mW
+     - 5.38 mW
      - typ 20 MHz
      - missed
    * - function_typ
      - within +-3 %
-     - +0.31 %
+     - +0.27 %
      - typ 20 MHz from the low rail
      - met
    * - function
      - within +-3 %
-     - -1.71 %
-     - slow_hot 20 MHz from the low rail, still settling (-0.08 to +0.39 % elsewhere)
+     - +0.37 %
+     - slow_cold 5 MHz from the low rail (-0.13 to +0.37 % over the 16 points)
      - met
    * - startup
      - at most 40 us
-     - 24.4 us
-     - slow_hot 20 MHz (5.3 to 11.9 us at the other corners)
+     - 19.6 us
+     - slow_hot 20 MHz (5.1 to 9.7 us at the other corners)
      - met
    * - model_agreement
      - at most 1 pp
@@ -292,13 +288,13 @@ and mismatch samples that each row names.
      - open
    * - lock_40mhz (stretch)
      - within +-3 %
-     - -4.22 %
+     - -4.23 %
      - typ 40 MHz
      - stretch
    * - pair_mismatch
      - sigma at most 0.92 %
-     - 0.89 %
-     - fast_cold 5 MHz (0.35 to 0.85 % at the other points)
+     - 0.86 %
+     - slow_cold and fast_cold 5 MHz (0.64 to 0.81 % at the other points)
      - met
    * - detector_zero
      - within +-0.3 %
@@ -307,19 +303,26 @@ and mismatch samples that each row names.
      - met
    * - dynamic_range_band3_bottom
      - at least 60 dB
-     - 53.1 dB
-     - fast_cold 13.1 MHz (55.0 to 57.1 dB at the other corners)
+     - 53.4 dB
+     - fast_cold 13.1 MHz (55.2 to 57.2 dB at the other corners)
      - missed
    * - tracking_harmonics
      - within +-3 %
-     - +0.35 %
-     - fast_cold 5 MHz, 3rd at 117 and 5th at 34 degrees (-0.16 to +0.35 % over the eight points)
+     - +0.33 %
+     - slow_cold 5 MHz, 3rd at 117 and 5th at 34 degrees (-0.18 to +0.33 % over the eight points)
      - met
 
 Rows marked as missed are open and listed, with their reasons, in
 ``signoff/pending``. The corners are typ (tt, 3.3 V, 27 C), slow_hot (ss,
 3.0 V, 105 C), slow_cold (ss, 3.0 V, -20 C) and fast_cold (ff, 3.6 V, -20 C),
 with the passive corners of the same side.
+
+Against the run on commit 7dae7a3 (-0.96 to +1.26 %), the tracking samples
+spread from -1.34 to +1.42 %. The floor devices moved and four devices were
+added since then, so every mismatch draw changed (failure note 3.6), and the
+pair's own sigma fell from 0.89 to 0.86 %. Lock and start-up from the low
+rail at slow_hot took 18.4 and 19.6 us, against 34.5 and 24.4 us before the
+``acquisition`` block (failure note 6.12).
 
 In the earlier clean-clone run on commit 47de8b9 the tracking samples lean positive, more so at 5 MHz (-0.04 to
 +2.61 %) than at 20 MHz (-0.83 to +1.33 %). At typ and 5 MHz the nominal
@@ -397,7 +400,7 @@ signals in ``tests/``.
 5.1 Runs
 --------
 
-The figures of section 4 come from one clean clone of commit 7dae7a3, on
+The figures of section 4 come from one clean clone of commit cbd5b3d, on
 which the CI script ran the unit tests and the whole sign-off run on 8 cores.
 The CPU time of each row below is the sum of the wall times of its runs, each
 on one core, read from the run folders' file times.
@@ -412,47 +415,47 @@ on one core, read from the run folders' file times.
      - Longest run
    * - tracking
      - 40
-     - 241
-     - 9.8 min
+     - 231
+     - 9.7 min
    * - lock_time, function, delay_ripple, power, function_typ
      - 16
-     - 187
-     - 20.6 min
+     - 176
+     - 19.7 min
    * - startup
      - 4
-     - 61
-     - 18.3 min
+     - 62
+     - 19.0 min
    * - dynamic_range, dynamic_range_band3_bottom
      - 12
-     - 56
-     - 5.9 min
+     - 45
+     - 5.1 min
    * - tracking_harmonics
      - 8
      - 44
-     - 8.3 min
+     - 8.5 min
    * - pair_mismatch
      - 40
-     - 31
-     - 1.0 min
+     - 30
+     - 0.9 min
    * - loop_phase_margin
      - 8
-     - 25
-     - 4.1 min
+     - 26
+     - 4.2 min
    * - gain_flatness
      - 40
-     - 24
-     - 0.8 min
+     - 23
+     - 0.7 min
    * - detector_zero
      - 12
-     - 14
-     - 2.0 min
+     - 12
+     - 1.8 min
    * - lock_40mhz
      - 1
      - 12
-     - 12.1 min
+     - 11.7 min
 
-The whole CI run took 93.7 minutes of wall time (696 core-minutes for the
-rows and 152 s for the planted fault), against an aim of 30 minutes. The loop
+The whole CI run took 90.0 minutes of wall time (661 core-minutes for the
+rows and 129 s for the planted fault), against an aim of 30 minutes. The loop
 runs dominate: the netlist grew from 199 to 291 MOS devices, and a 20 us
 locked run takes 4 to 10 minutes (failure note 6.4). The reference
 harmonics were not varied beyond the worst phases of the own row

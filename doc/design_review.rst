@@ -180,9 +180,9 @@ in the table below. The figures are schematic.
        tops, mirrors 7.5/2.5, added PMOS area on the direct and feed copies,
        converter and V2 replica drawn as separate large devices.
      - Own row ``pair_mismatch`` (``pair`` bench, every corner, 5 and
-       20 MHz, five samples, sigma at most 0.92 %): 0.89 % at fast_cold and
-       5 MHz, 0.35 to 0.84 % at the other points, in the clean-clone run on
-       commit 47de8b9. Contribution tables in the contribution document,
+       20 MHz, five samples, sigma at most 0.92 %): 0.86 % at slow_cold and
+       fast_cold and 5 MHz, 0.64 to 0.81 % at the other points, in the
+       clean-clone run on commit cbd5b3d. Contribution tables in the contribution document,
        made on commit f9bc025 after the two converters' floors were given
        one gate line: 0.85 % for the pair at fast_cold and 5 MHz (core
        0.83 %, converter 0.19 %) and 0.57 % at typ and 20 MHz.
@@ -213,19 +213,21 @@ in the table below. The figures are schematic.
      - minor
      - Locked-state rows start from the master's trim point and run 20 us;
        rail and start-up runs stop at 45 us.
-     - The recorded time of the whole run in the datasheet: 97 minutes
-       for the rows on 8 cores in the run on commit 47de8b9, and 93.7
-       minutes for the whole CI run on commit 7dae7a3, with the CPU time of
-       each row.
+     - The recorded time of the whole run in the datasheet: 90.0 minutes
+       for the whole CI run on commit cbd5b3d on 8 cores, with the CPU time
+       of each row. The aim is not met.
    * - R16
      - Slow_hot, 20 MHz, from the high rail. Kp falls by half on the clamp's
        knee and lock stretches to 24 to 30 us.
      - minor
-     - Not fixed. The Kp loss comes from the converter's Mc entering
+     - The Kp loss is not fixed. It comes from the converter's Mc entering
        triode, the core's own compression near the top and the clamp's
        early onset. A Kc four times larger was tried and not adopted,
        because f90 then sagged by up to 2.7 % near the high rail (failure
-       note 3.5).
+       note 3.5). The crossover at slow_hot stays at 41 to 43 kHz. The slow
+       lock from the low rail had another cause, the prefilter's poles
+       falling with the master, and the ``acquisition`` block mends it
+       (failure note 6.12).
      - Row ``lock_time`` at slow_hot, 20 MHz: 17.7 us from the high rail
-       and 34.5 us from the low rail in the clean-clone run on commit
-       7dae7a3.
+       and 18.4 us from the low rail, and at most 18.0 us at every other
+       point, in the clean-clone run on commit cbd5b3d.

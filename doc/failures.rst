@@ -623,4 +623,5 @@ and ``loopgain`` benches on the schematic, nominal, at 20 MHz.
           the low rail at slow_hot took 18.4 us at 20 MHz and 16.1 us at
           5 MHz (was 23.2 us). The locked state did not move: trim point
           within 0.1 mV, loopgain within 1 %, and the pair samples within
-          0.001 percentage points.
+          0.001 percentage points. In the clean-clone run on commit cbd5b3d
+          lock took at most 18.4 us at every point, from either rail.

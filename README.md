@@ -20,29 +20,29 @@ While vtune is below the converter's threshold, a small `acquisition` block rais
 
 ## Results
 
-All figures below come from the schematic (estimated wire loads, kit junction areas). Unless the row says otherwise they come from the clean-clone run of `.ci/run` on commit 7dae7a3, whose sign-off part ran every row's runs (schematic, fixed-seed mismatch samples) in 93.7 minutes on 8 cores. Apart from the rows listed in `signoff/pending`, that run failed only on `loop_phase_margin`, because the `loopgain` bench left the reference's AC drive on in its final analysis (failure note 6.11). The bench was mended in the next commit, and that row's figure comes from a `signoff sim` run of the mended bench at all eight points. The whole `.ci/run` was not repeated on the mended commit. No figure comes from an extracted layout yet, and the model is not built yet. Rows that miss are listed with their reasons in `signoff/pending`.
+All figures below come from the schematic (estimated wire loads, kit junction areas). They come from the clean-clone run of `.ci/run` on commit cbd5b3d, whose sign-off part ran every row's runs (schematic, fixed-seed mismatch samples) in 90.0 minutes on 8 cores and failed only on the rows listed in `signoff/pending`. No figure comes from an extracted layout yet, and the model is not built yet.
 
 | Row | Limit | Worst | Where | Status |
 |-----|-------|-------|-------|--------|
-| tracking | within +-3 % | +1.26 % | fast_cold 5 MHz, sample 5 (-0.96 to +1.26 % over the 40 samples) | met on the schematic |
-| lock_time | at most 40 us | 34.5 us | slow_hot 20 MHz from the low rail (5.3 to 23.2 us elsewhere) | met |
+| tracking | within +-3 % | +1.42 % | fast_cold 5 MHz, sample 4 (-1.34 to +1.42 % over the 40 samples) | met on the schematic |
+| lock_time | at most 40 us | 18.4 us | slow_hot 20 MHz from the low rail (4.7 to 18.0 us elsewhere) | met |
 | delay_ripple | at most 0.5 % | 0.14 % | fast_cold 5 MHz | met |
 | gain_flatness | at most 0.4 dB | 0.31 dB | slow_cold 20 MHz, sample 3 | met |
-| dynamic_range | at least 60 dB | 56.1 dB | fast_cold 20 MHz (57.8 to 60.1 dB at the other corners) | missed |
-| loop_phase_margin | at least 60 deg | 69.1 deg | fast_cold 20 MHz, crossover 147 kHz (41 to 43 kHz at slow_hot) | met (`signoff sim`, mended bench) |
+| dynamic_range | at least 60 dB | 56.2 dB | fast_cold 20 MHz (57.9 to 60.1 dB at the other corners) | missed |
+| loop_phase_margin | at least 60 deg | 69.0 deg | fast_cold 20 MHz, crossover 147 kHz (41 to 43 kHz at slow_hot) | met |
 | follower_phase_margin | at least 60 deg | 85.2 deg | fast_cold | met |
-| power | at most 4 mW | 5.39 mW | typ 20 MHz | missed |
-| function_typ | within +-3 % | +0.31 % | typ 20 MHz from the low rail | met |
-| function | within +-3 % | -1.71 % | slow_hot 20 MHz from the low rail, still settling | met |
-| startup | at most 40 us | 24.4 us | slow_hot 20 MHz (5.3 to 11.9 us at the other corners) | met |
+| power | at most 4 mW | 5.38 mW | typ 20 MHz | missed |
+| function_typ | within +-3 % | +0.27 % | typ 20 MHz from the low rail | met |
+| function | within +-3 % | +0.37 % | slow_cold 5 MHz from the low rail (-0.13 to +0.37 %) | met |
+| startup | at most 40 us | 19.6 us | slow_hot 20 MHz (5.1 to 9.7 us at the other corners) | met |
 | model_agreement | at most 1 pp | not measured | model not built | open |
-| lock_40mhz (stretch) | within +-3 % | -4.22 % | typ 40 MHz | stretch, gates nothing |
-| pair_mismatch (own) | sigma at most 0.92 % | 0.89 % | fast_cold 5 MHz (0.35 to 0.85 % at the other points) | met |
+| lock_40mhz (stretch) | within +-3 % | -4.23 % | typ 40 MHz | stretch, gates nothing |
+| pair_mismatch (own) | sigma at most 0.92 % | 0.86 % | slow_cold and fast_cold 5 MHz (0.64 to 0.81 % at the other points) | met |
 | detector_zero (own) | within +-0.3 % | +0.046 % | slow_hot 5 MHz | met |
-| dynamic_range_band3_bottom (own) | at least 60 dB | 53.1 dB | fast_cold 13.1 MHz | missed |
-| tracking_harmonics (own) | within +-3 % | +0.35 % | fast_cold 5 MHz, 3rd at 117 and 5th at 34 degrees (-0.16 to +0.35 %) | met |
+| dynamic_range_band3_bottom (own) | at least 60 dB | 53.4 dB | fast_cold 13.1 MHz | missed |
+| tracking_harmonics (own) | within +-3 % | +0.33 % | slow_cold 5 MHz, 3rd at 117 and 5th at 34 degrees (-0.18 to +0.33 %) | met |
 
-Against the run on commit 47de8b9, the tracking spread fell from -0.83 to +2.61 % to -0.96 to +1.26 %. Two changes made that. Each preamp now takes its reference from its own input through a low-pass, which removed a component at fref on vctrl that had read as about +0.65 % at 5 MHz (failure note 6.9). The trim searches of the `loop` and `loopgain` benches no longer step 0.2 V away from a converged point, which had left 18 of the 48 locked-state runs still settling when tracking was read (failure note 6.10). The pair and the detector add about 0.35 to 0.9 % and 0.3 % sigma (`doc/contributions.rst`). The 40 tracking runs and the 16 runs from the rails still take most of the CI time, which is three times its 30-minute aim.
+Against the run on commit 7dae7a3, lock from the low rail at slow_hot fell from 34.5 to 18.4 us. Below the converter's threshold the prefilter's poles had followed the master down to its floor, so mi fell to about 12 mV and the quads stopped switching. The new `acquisition` block lifts the prefilter until the converter conducts (failure note 6.12). Both converters' floors now share one gate line, which took the converter's share of the pair's tracking error from about 0.47 to 0.19 % sigma at fast_cold and 5 MHz (failure note 3.7, `doc/contributions.rst`). Those changes moved every mismatch draw, so the tracking samples are new draws: they spread from -1.34 to +1.42 %, against -0.96 to +1.26 % before. The 40 tracking runs and the 16 runs from the rails still take most of the CI time, which is three times its 30-minute aim.
 
 ## Commands
 
