@@ -5,9 +5,10 @@
 * of two core PMOS pairs, so every core branch rests at Itune and
 * w0 = 4 sqrt(K Kc) (vtune - Vtc) / C is linear in vtune. A floor current
 * keeps the stack alive at the low rail. Its gate line vfl is shared by master
-* and slave, so that the two floors differ only by their own XMNf. At the high rail the clamp follower
-* holds v2n at a headroom replica of the core's NMOS mirror, so V2 stops where
-* the core's M2 would leave saturation, at any supply and corner.
+* and slave, so that the two floors differ only by their own XMNf. At the high
+* rail the clamp follower holds v2n at a headroom replica of the core's NMOS
+* mirror, so V2 stops where the core's M2 would leave saturation, at any
+* supply and corner.
 * Loads outside the pair take mid and v2c, quarter-current copies of the
 * replica, because signal from their gates on mr or v2n would move one
 * section's V2 at fref.

@@ -444,10 +444,10 @@ and ``loopgain`` benches on the schematic, nominal, at 20 MHz.
           is about 1.4 times faster and a few degrees less damped than the
           bench says (an overshoot of 2 to 3 % fits about 66 degrees). The
           bench is kept, and its margin is read with that allowance. On
-          commit f9bc025, after the preamp change of note 6.9, the same step
-          gave 10.2 mV, 2.1 us and 0.26 % (0.97 % with the ripple) against
-          112 kHz and 73.0 degrees, so most of the extra overshoot had come
-          from the preamps' reference.
+          commit f9bc025 the same step gave 10.2 mV, 2.1 us and 0.26 %
+          (0.97 % with the ripple) against 112 kHz and 73.0 degrees. The
+          preamp change of note 6.9 and the trim fix of note 6.10 both came
+          between the two runs, and the runs do not tell their shares apart.
 
 6.4 Transients four times slower
 --------------------------------
