@@ -54,18 +54,24 @@ print all > dr_noise.txt
 
 * input amplitude for 1 % THD at so, by bisection in log, vctrl still held
 * hard: in a transient the choke would let the idle integrator drift
+* The tap current is read at the same amplitude against the current into si,
+* which is the sum of sig_input's four output copies.
 setplot const
 set alo = 0.3
 set ahi = 3.0
 set hlast = 0
+set tap_gain = 0
+set tap_thd = 0
+set tap_phase = 0
 repeat 5
   let amid = sqrt($alo*$ahi)
   alterparam amp = $&amid
   reset
+  save v(xdut.so) i(vsum) @n.xdut.xsig.xmpo1.nsg13_hv_pmos[ids] @n.xdut.xsig.xmpo2.nsg13_hv_pmos[ids] @n.xdut.xsig.xmpo3.nsg13_hv_pmos[ids] @n.xdut.xsig.xmpo4.nsg13_hv_pmos[ids] @n.xdut.xsig.xmco1.nsg13_hv_nmos[ids] @n.xdut.xsig.xmco2.nsg13_hv_nmos[ids] @n.xdut.xsig.xmco3.nsg13_hv_nmos[ids] @n.xdut.xsig.xmco4.nsg13_hv_nmos[ids]
   tran 1n $&tstop $&tsettle 1n
-  linearize v(xdut.so)
-  let y = v(xdut.so) - mean(v(xdut.so))
+  linearize
   let w = 2*pi*const.ftone*time
+  let y = v(xdut.so) - mean(v(xdut.so))
   let h1 = 2*sqrt(mean(y*cos(w))^2 + mean(y*sin(w))^2)
   let hsum = 0
   let n = 2
@@ -74,11 +80,33 @@ repeat 5
     let n = n + 1
   end
   let thd = sqrt(hsum)/h1
+
+  * tap current out of sig_out against the current into si
+  let iin = @n.xdut.xsig.xmpo1.nsg13_hv_pmos[ids] + @n.xdut.xsig.xmpo2.nsg13_hv_pmos[ids] + @n.xdut.xsig.xmpo3.nsg13_hv_pmos[ids] + @n.xdut.xsig.xmpo4.nsg13_hv_pmos[ids] - @n.xdut.xsig.xmco1.nsg13_hv_nmos[ids] - @n.xdut.xsig.xmco2.nsg13_hv_nmos[ids] - @n.xdut.xsig.xmco3.nsg13_hv_nmos[ids] - @n.xdut.xsig.xmco4.nsg13_hv_nmos[ids]
+  let iin = iin - mean(iin)
+  let itap = i(vsum) - mean(i(vsum))
+  let inc = mean(iin*cos(w))
+  let ins = mean(iin*sin(w))
+  let tapc = mean(itap*cos(w))
+  let taps = mean(itap*sin(w))
+  let tsum = 0
+  let n = 2
+  while n < 8
+    let tsum = tsum + 4*(mean(itap*cos(n*w))^2 + mean(itap*sin(n*w))^2)
+    let n = n + 1
+  end
+  let tthd = 100*sqrt(tsum)/(2*sqrt(tapc^2 + taps^2))
+  let tre = -(tapc*inc + taps*ins)/(inc^2 + ins^2)
+  let tgain = 100*(tre/abs(tre)*sqrt(tapc^2 + taps^2)/sqrt(inc^2 + ins^2) - 1)
+  let tphase = 180/pi*atan((taps*inc - tapc*ins)/(tapc*inc + taps*ins))
   if thd > 0.01
     set ahi = "$&amid"
   else
     set alo = "$&amid"
     set hlast = "$&h1"
+    set tap_gain = "$&tgain"
+    set tap_thd = "$&tthd"
+    set tap_phase = "$&tphase"
   end
   destroy
 end
@@ -90,5 +118,8 @@ echo "sig_peak_mv = $&sig_mv"
 echo "so_peak_mv = $&so_mv"
 echo "noise_uv = $&noise_uv"
 echo "dr_db = $&dr"
+echo "tap_gain_err_pct = $tap_gain"
+echo "tap_thd_pct = $tap_thd"
+echo "tap_phase_deg = $tap_phase"
 .endc
 .end

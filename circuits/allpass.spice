@@ -9,7 +9,7 @@
 * The core is PMOS with each M2 well tied to its own source to remove body
 * effect. v2n is vdd minus V2, set by the converter's replica stack.
 
-.subckt allpass vdd vss in out tap v2n vcn vcp band1 band0
+.subckt allpass vdd vss in out tap v2n vcn vcp vct band1 band0
 
 * ------------------------------------------------------------------------------
 * First inverter (input node in, no capacitor)
@@ -21,8 +21,8 @@ XMNda   nsa  nda  vss  vss  sg13_hv_nmos w=7.5u l=2.5u     $ Vov 0.28 V at 12 uA
 
 * tap output, cascoded so that the load on tap never reaches in
 XMP1a   tc1a in   vdd  vdd  sg13_hv_pmos w=24u l=1u        $ same as XM1a
-XMQ1a   tap  vcp  tc1a tc1a sg13_hv_pmos w=24u l=1u        $ gate on its own quiet bias, not V2 or vcn
-XMC1a   tap  vcp  ns1a vss  sg13_hv_nmos w=8u  l=0.5u      $ on vcp too, since vcn feeds every other cascode
+XMQ1a   tap  vcp  tc1a tc1a sg13_hv_pmos w=24u l=1u        $ gate at V2 on a line of its own, so tc1a sits at in
+XMC1a   tap  vct  ns1a vss  sg13_hv_nmos w=8u  l=0.5u      $ gate at vcn on a line of its own, as XMCda
 XMN1a   ns1a nda  vss  vss  sg13_hv_nmos w=7.5u l=2.5u     $ same as XMNda
 
 * direct output, the -1 term

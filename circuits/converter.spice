@@ -13,7 +13,7 @@
 * replica, because signal from their gates on mr or v2n would move one
 * section's V2 at fref.
 
-.subckt converter vdd vss vtune v2n v2c mid vcn vcp ib vfl
+.subckt converter vdd vss vtune v2n v2c mid vcn vcp vct ib vfl
 
 * ------------------------------------------------------------------------------
 * V2 replica stack
@@ -45,12 +45,23 @@ XCm     mid  vdd  cap_cmim w=26u l=26u                     $ 1 pF
 XCc     v2c  vdd  cap_cmim w=26u l=26u                     $ 1 pF
 
 * ------------------------------------------------------------------------------
-* Reference and tap cascode bias
+* Reference
 * ------------------------------------------------------------------------------
 XMPi    ib   ib   vdd  vdd  sg13_hv_pmos w=8u  l=4u        $ takes the 10 uA reference
-XMPp    vcp  ib   vdd  vdd  sg13_hv_pmos w=1u  l=2u        $ 2.5 uA
-XMNp    vcp  vcp  vss  vss  sg13_hv_nmos w=0.5u l=4u       $ tap cascode bias, 1.2 V
-XCp     vcp  vss  cap_cmim w=26u l=26u                     $ 1 pF takes up the tap swing through Cgd
+
+* ------------------------------------------------------------------------------
+* Tap cascode bias
+* ------------------------------------------------------------------------------
+* The tap's cascodes get lines of their own at the levels of V2 and vcn, so the
+* tap copies sit at the Vds of the section's other copies at every Itune. On
+* V2 or vcn themselves the tap swing would reach the section (1 pF each).
+XMPt1   mt   mt   vdd  vdd  sg13_hv_pmos w=3u  l=1u        $ core M1 at an eighth, Itune/8
+XMPt2   vcp  vcp  mt   mt   sg13_hv_pmos w=3u  l=1u        $ core M2 at an eighth, well on source, so vcp sits at V2
+XNT     vcp  na   vss  vss  sg13_hv_nmos w=1u  l=2u        $ half of XNA, Itune/8
+XCp     vcp  vdd  cap_cmim w=26u l=26u                     $ 1 pF takes up the tap swing through Cgd
+XMPc    vct  mr   vdd  vdd  sg13_hv_pmos w=6u  l=2u        $ half of XMPn, Itune/8
+XMNc    vct  vct  vss  vss  sg13_hv_nmos w=0.75u l=8u      $ XMNn at half width, so vct sits at vcn
+XCt     vct  vss  cap_cmim w=26u l=26u                     $ 1 pF, as XCp
 
 * ------------------------------------------------------------------------------
 * Core cascode bias

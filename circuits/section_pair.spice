@@ -21,8 +21,8 @@
 * ------------------------------------------------------------------------------
 * Master
 * ------------------------------------------------------------------------------
-Xconvm  vdd vss vtune v2m v2nm midm vcnm vcpm ibm vfl converter
-Xapm    vdd vss mi mo tapm v2m vcnm vcpm band1 band0 allpass
+Xconvm  vdd vss vtune v2m v2nm midm vcnm vcpm vctm ibm vfl converter
+Xapm    vdd vss mi mo tapm v2m vcnm vcpm vctm band1 band0 allpass
 Xdumm   vdd vss mo v2m vcnm tap_dummy
 XMtb    tapm ibm  vdd  vdd  sg13_hv_pmos w=4u  l=2u        $ 10 uA from the converter's reference
 XMtl    tapm tapm vss  vss  sg13_hv_nmos w=4u  l=2u        $ holds the master's tap near 1 V
@@ -30,8 +30,8 @@ XMtl    tapm tapm vss  vss  sg13_hv_nmos w=4u  l=2u        $ holds the master's 
 * ------------------------------------------------------------------------------
 * Slave
 * ------------------------------------------------------------------------------
-Xconvs  vdd vss vtune v2ns v2cs mids vcns vcps ibs vfl converter
-Xaps    vdd vss si so sig_out v2ns vcns vcps band1 band0 allpass
+Xconvs  vdd vss vtune v2ns v2cs mids vcns vcps vcts ibs vfl converter
+Xaps    vdd vss si so sig_out v2ns vcns vcps vcts band1 band0 allpass
 Xdums   vdd vss so v2ns vcns tap_dummy
 
 * ------------------------------------------------------------------------------
