@@ -11,8 +11,8 @@
 * ------------------------------------------------------------------------------
 * Capacitors
 * ------------------------------------------------------------------------------
-XCf     node vdd  cap_cmim w=34.6u l=34.6u                 $ 1.8 pF, band 3 at 2.2 pF with the core gates
-XCa     node ba   cap_cmim w=35.6u l=35.6u                 $ 1.9 pF, band 2 at 4.1 pF
+XCf     node vdd  cap_cmim w=33.7u l=33.7u                 $ 1.71 pF, band 3 at 2.09 pF with the core gates
+XCa     node ba   cap_cmim w=36.6u l=36.6u                 $ 2.01 pF, band 2 at 4.1 pF
 XCb     node bb   cap_cmim w=42u   l=42u                   $ 2.65 pF, band 1 at 6.8 pF
 XCc     node bc   cap_cmim w=60.3u l=60.3u                 $ 5.45 pF, band 0 at 12.2 pF
 
