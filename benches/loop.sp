@@ -5,7 +5,12 @@
 .include circuits/hueco_bias.spice
 
 .param fref=20e6 vstart=-1 h3=0 h5=0 p3=0 p5=0 fstep=0 tstep=6u aref=0.2 vinit=1.4 rhold=1
-.param fprobe={0.8*fref} tstop={vstart < 0 ? 20u : 45u} tswitch={tstop-9u} tmax={1/(25*fref)}
+* Locked runs read tracking from 7 to 11 us and rail runs from 30 to 34 us, or
+* from 32 to 36 us before the probe. At slow_hot the loop still settles there
+* with a time constant near 3.3 us, so shorter runs move the figures.
+.param probe={(vstart >= 0 && fref < 6e6) ? 1 : 0}
+.param tstop={vstart < 0 ? (fstep != 0 ? 20u : 11u) : (probe ? 41u : 34u)}
+.param fprobe={probe ? 0.8*fref : 0} tswitch={probe ? tstop-5u : tstop} tmax={1/(25*fref)}
 .param vband1={fref > 8.2e6 ? vdd : 0} vband0={(fref > 13e6 || (fref > 5.2e6 && fref <= 8.2e6)) ? vdd : 0}
 .option method=gear reltol=1e-4
 .csparam fstep={fstep} tstep={tstep} vstart={vstart} fref={fref} fprobe={fprobe} tstop={tstop} tswitch={tswitch} vsupply={vdd} tmax={tmax}
@@ -24,14 +29,16 @@ Vb0     band0 0  {vband0}
 * Reference and signal through 50 ohm
 * ------------------------------------------------------------------------------
 * The signal tone switches to the probe at tswitch, after the tracking window,
-* so the probe's delay sidebands are free of intermodulation with fref.
+* so the probe's delay sidebands are free of intermodulation with fref. Only
+* runs from a rail at 5 MHz carry the probe, and elsewhere fprobe is zero and
+* the tracking window ends at tstop.
 * h3 and h5 are the reference's harmonics relative to the fundamental, p3 and
 * p5 their phases in degrees. fstep steps the reference frequency by that
 * share at tstep, with its phase continuous, for the loop's step response.
 Bref    rsb   0  V = {aref}*(sin(2*pi*fref*time + {2*pi*fref*fstep}*max(time - {tstep}, 0)) + {h3}*sin(3*2*pi*fref*time + pi*{p3}/180) + {h5}*sin(5*2*pi*fref*time + pi*{p5}/180))
 Vrefac  rs    rsb dc 0 ac 0.2                              $ AC drive for the trim search only
 Rref    rs    ref 50
-Bsig    ss    0  V = 0.2*(time < tswitch ? sin(2*pi*fref*time) : sin(2*pi*fprobe*time))
+Bsig    ss    0  V = 0.2*((time < tswitch || fprobe == 0) ? sin(2*pi*fref*time) : sin(2*pi*fprobe*time))
 Rsig    ss    sig_in 50
 Vsum    sum   0  1.2                                      $ summing node of the next stage
 Rsum    sig_out sum 50

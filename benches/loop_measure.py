@@ -15,7 +15,7 @@ PARAMETERS        = ("fref", "fprobe", "tswitch", "tstop", "vdd")
 COLUMNS           = ("time", "si", "so", "vctrl", "isupply")
 
 TRACK_SPAN        = 4e-6     # s, ending at tswitch
-RIPPLE_SPAN       = 8e-6     # s, ending at tstop
+RIPPLE_SPAN       = 4e-6     # s, ending at tstop
 SETTLE_SPAN       = 5e-6     # s, ending at tstop
 LOCK_BAND         = 0.01     # of the final vctrl
 POINTS_PER_PERIOD = 64       # of the highest tone in a DFT
@@ -275,12 +275,20 @@ def run_folder(arguments):
 def measure(folder):
     values = read_parameters(folder / "loop.par")
     data = read_columns(folder / "loop.dat")
+    fprobe = values["fprobe"]
+    if fprobe < 0.0:
+        raise MeasureError(f"fprobe {fprobe:g} is negative")
+    if fprobe == 0.0 and abs(values["tswitch"] - values["tstop"]) > 1e-9 * values["tstop"]:
+        raise MeasureError("a run without the probe must end its tracking window at tstop")
+
     figures = {
         "track_err_pct": tracking_error(data, values["fref"], values["tswitch"]),
         "lock_us":       lock_time(data, values["tstop"]),
-        "ripple_pct":    ripple(data, values["fref"], values["fprobe"], values["tstop"]),
-        "power_mw":      power(data, values["vdd"], values["tstop"]),
     }
+    # fprobe 0 marks a run without the probe
+    if fprobe > 0.0:
+        figures["ripple_pct"] = ripple(data, values["fref"], fprobe, values["tstop"])
+    figures["power_mw"] = power(data, values["vdd"], values["tstop"])
     if values.get("fstep", 0.0) != 0.0:
         figures["step_overshoot_pct"] = step_overshoot(data, values["tstep"], values["tstop"])
     for name, value in figures.items():

@@ -4,7 +4,9 @@
 * ------------------------------------------------------------------------------
 .include circuits/hueco_bias.spice
 
-.param fref=20e6 tramp=2u tstop=45u tmax={1/(25*fref)}
+* vctrl still creeps at slow_hot after its lock near 21 us, and the final level
+* is the mean of the last 5 us, so a run shorter than 34 us moves lock_us.
+.param fref=20e6 tramp=2u tstop=34u tmax={1/(25*fref)}
 .param share1={fref > 8.2e6 ? 1 : 0} share0={(fref > 13e6 || (fref > 5.2e6 && fref <= 8.2e6)) ? 1 : 0}
 .csparam fref={fref} tstop={tstop} tramp={tramp} vsupply={vdd} tmax={tmax}
 .option method=gear reltol=1e-4

@@ -50,4 +50,9 @@ repeat 7
   set vp = "$&vnext"
   let count = $count + 1
   set count = "$&count"
+
+  * Once converged, every further point repeats the last one.
+  if abs($fb - fref) < 1e-4*fref
+    break
+  end
 end

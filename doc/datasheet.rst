@@ -352,8 +352,10 @@ what they measure.
    * - loop
      - Whole circuit, closed loop. Runs that judge the locked state start
        from the master's 90-degree point, found by a secant trim search by
-       AC with vctrl held, and run 20 us. Runs from a rail run 45 us. sig_in
-       carries fref up to 9 us before the end, then a probe tone at 0.8 fref.
+       AC with vctrl held, and run 11 us. Runs from a rail run 34 us. At
+       5 MHz a run from a rail lasts 41 us, and sig_in carries a probe tone
+       at 0.8 fref in place of fref for the last 5 us. Every other run
+       carries fref alone.
      - track_err_pct, lock_us, ripple_pct, power_mw
    * - pair
      - Master trimmed to 90 degrees by AC with vctrl held, slave read at the
@@ -374,7 +376,7 @@ what they measure.
      - Follower loop gain with the section pair and 1 pF as its load
      - pm_deg
    * - startup
-     - Supply and bias ramp in 2 us, then lock, 45 us
+     - Supply and bias ramp in 2 us, then lock, 34 us
      - lock_us
    * - multiplier
      - Two preamps, the multiplier and the integrator's input, ports driven
@@ -391,10 +393,11 @@ what they measure.
      - design run only
 
 The tracking error is 100 (f90/fref - 1), where f90 = fref/tan(-phi/2) and phi
-is the phase of so against si at fref over the last 4 us before the probe tone.
-The delay ripple is found from the probe's sidebands at fprobe +- 2 fref, with
-the amplitude-modulation part removed, as a peak-to-peak change of the
-section's time constant. The measurement scripts have unit tests on synthetic
+is the phase of so against si at fref over the last 4 us of the run, or the
+last 4 us before the probe tone where there is one.
+The delay ripple is found from the probe's sidebands at fprobe +- 2 fref over
+the last 4 us, with the amplitude-modulation part removed, as a peak-to-peak
+change of the section's time constant. The measurement scripts have unit tests on synthetic
 signals in ``tests/``.
 
 5.1 Runs

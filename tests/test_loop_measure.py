@@ -51,7 +51,7 @@ def make_run(time, fref=FREF, fprobe=None, tswitch=TSWITCH, tstop=TSTOP, vdd=3.3
     wref, wprobe = 2 * np.pi * fref, 2 * np.pi * fprobe
 
     # tracking, with a different slave before the tracking window
-    before = time < tswitch
+    before = time < tswitch if fprobe else np.full(time.shape, True)
     early = time < tswitch - 4e-6
     phase = np.where(early, allpass(fref, f90_early), allpass(fref, f90))
     if track_phase is not None:
@@ -127,6 +127,18 @@ def test_tracking_error_jittered_steps(tmp_path, ratio, expected):
     assert figures["track_err_pct"] == pytest.approx(expected, abs=0.01)
 
 
+@pytest.mark.parametrize("ratio, expected", [(1.02, 2.0), (0.97, -3.0)])
+@pytest.mark.parametrize("fref", [5e6, 20e6])
+def test_tracking_without_probe(tmp_path, fref, ratio, expected):
+    time = time_axis(stop=10e-6, step=STEP * 5e6 / fref)
+    parameters, columns = make_run(time, fref=fref, fprobe=0.0, tswitch=10e-6, tstop=10e-6,
+                                   f90=ratio * fref, f90_early=fref / ratio)
+    result, figures = measure(write_run(tmp_path, parameters, columns))
+    assert result.returncode == 0, result.stderr
+    assert set(figures) == {"track_err_pct", "lock_us", "power_mw"}
+    assert figures["track_err_pct"] == pytest.approx(expected, abs=0.01)
+
+
 @pytest.mark.parametrize("degrees", [-200.0, 10.0])
 def test_tracking_beyond_half_turn(tmp_path, degrees):
     parameters, columns = make_run(time_axis(), track_phase=np.radians(degrees))
@@ -192,6 +204,14 @@ def test_ripple_am_alone(tmp_path, probe_ratio):
     assert figures_of(tmp_path, parameters, columns)["ripple_pct"] == pytest.approx(0.0, abs=0.01)
 
 
+@pytest.mark.parametrize("early, late", [(0.10, 0.40), (0.40, 0.10)])
+def test_ripple_over_last_window(tmp_path, early, late):
+    time = time_axis(step=0.5e-9)
+    ripple_pct = np.where(time < TSTOP - 4e-6, early, late)
+    parameters, columns = make_run(time, f90=1.02 * FREF, ripple_pct=ripple_pct, am_index=0.004)
+    assert figures_of(tmp_path, parameters, columns)["ripple_pct"] == pytest.approx(late, abs=0.01)
+
+
 def test_ripple_untrimmed_periods(tmp_path):
     fref = 6.3e6
     parameters, columns = make_run(time_axis(step=0.5e-9), fref=fref, ripple_pct=0.40, am_index=0.004)
@@ -210,9 +230,27 @@ def test_power_over_last_window(tmp_path, vdd):
     assert figures["power_mw"] == pytest.approx(vdd * 0.8, abs=1e-3)
 
 
+@pytest.mark.parametrize("early, late", [(5e-3, 0.8e-3), (0.4e-3, 1.1e-3)])
+def test_power_without_probe(tmp_path, early, late):
+    time = time_axis(stop=10e-6)
+    isupply = np.where(time < 4.5e-6, early, late)
+    parameters, columns = make_run(time, fprobe=0.0, tswitch=10e-6, tstop=10e-6, isupply=isupply)
+    result, figures = measure(write_run(tmp_path, parameters, columns))
+    assert result.returncode == 0, result.stderr
+    assert figures["power_mw"] == pytest.approx(3.3 * late * 1e3, abs=1e-3)
+
+
 # ------------------------------------------------------------------------------
 # Inputs and failures
 # ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("fprobe, tswitch", [(0.0, 6e-6), (-4e6, 10e-6)])
+def test_probe_settings_that_disagree(tmp_path, fprobe, tswitch):
+    time = time_axis(stop=10e-6)
+    parameters, columns = make_run(time, tswitch=10e-6, tstop=10e-6)
+    parameters.update({"fprobe": fprobe, "tswitch": tswitch})
+    assert_fails(write_run(tmp_path, parameters, columns))
+
 
 def test_run_folder_from_environment(tmp_path):
     write_run(tmp_path, *make_run(time_axis()))

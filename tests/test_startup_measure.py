@@ -15,9 +15,9 @@ SCRIPT = Path(__file__).resolve().parents[1] / "benches" / "startup_measure.py"
 TSTOP  = 50e-6
 
 
-def write_startup(folder, vctrl, time, t90=1.8e-6, names=COLUMNS, keys=("t90", "tstop")):
+def write_startup(folder, vctrl, time, t90=1.8e-6, names=COLUMNS, keys=("t90", "tstop"), tstop=TSTOP):
     _, columns = make_run(time, vctrl=vctrl)
-    values = {"t90": t90, "tstop": TSTOP}
+    values = {"t90": t90, "tstop": tstop}
     (folder / "startup.par").write_text("".join(f"{key} {values[key]:G}\n" for key in keys))
     table = np.column_stack([columns[name] for name in names])
     np.savetxt(folder / "startup.dat", table, fmt="% .12e", header="  ".join(names), comments="")
@@ -42,6 +42,18 @@ def test_lock_counted_from_supply(tmp_path, reach, t90):
     result, figures = run(write_startup(tmp_path, ramp_to_final(time, reach), time, t90=t90))
     assert result.returncode == 0, result.stderr
     assert figures["lock_us"] == pytest.approx((reach - t90) * 1e6, abs=0.05)
+
+
+@pytest.mark.parametrize("reach, settle", [(21.4e-6, 0.004), (12e-6, -0.004)])
+def test_lock_in_short_run(tmp_path, reach, settle):
+    tstop = 34e-6
+    time = time_axis(stop=tstop)
+    vctrl = ramp_to_final(time, reach)
+    tail = time >= reach
+    vctrl[tail] = VFINAL * (1.0 + settle * np.exp(-(time[tail] - reach) / 1.6e-6))
+    result, figures = run(write_startup(tmp_path, vctrl, time, tstop=tstop))
+    assert result.returncode == 0, result.stderr
+    assert figures["lock_us"] == pytest.approx((reach - 1.8e-6) * 1e6, abs=0.05)
 
 
 def test_late_glitch_wins_over_early_lock(tmp_path):
