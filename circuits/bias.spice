@@ -1,7 +1,8 @@
 * ------------------------------------------------------------------------------
 * bias.spice   bench-current mirrors and constant-gm core
 * ------------------------------------------------------------------------------
-* Every output carries about 10 uA. The sections, the follower and the
+* The converters, the follower and the integrator take 10 uA, the multiplier
+* 5 uA and each preamp about 5.5 uA. The sections, the follower and the
 * multiplier take copies of the bench current, so the multiplier's slope
 * (4/pi) I R stays flat over temperature. The preamps and the integrator take
 * copies of the constant-gm core, which holds gm R of their stages.
@@ -12,7 +13,7 @@
 * Bench-current mirrors
 * ------------------------------------------------------------------------------
 XMd     ibias   ibias vss vss sg13_hv_nmos w=4u l=4u       $ 16 um2 per device, 2 % copy error sigma
-XM5     ib_mult ibias vss vss sg13_hv_nmos w=4u l=4u       $ same as XMd
+XM5     ib_mult ibias vss vss sg13_hv_nmos w=2u l=4u       $ half of XMd, the multiplier scales it up
 XM7     ib_fol  ibias vss vss sg13_hv_nmos w=4u l=4u       $ same as XMd
 XM8     ib_cm   ibias vss vss sg13_hv_nmos w=4u l=4u       $ same as XMd
 XM9     ib_cs   ibias vss vss sg13_hv_nmos w=4u l=4u       $ same as XMd
@@ -44,10 +45,10 @@ XMsu    p1    su    n1    vss   sg13_hv_nmos w=1u   l=1u   $ off once su is down
 * Constant-gm outputs
 * ------------------------------------------------------------------------------
 * The preamp outputs source their current, so each preamp saves a turnaround.
-XMo1    ib_pmi  p1   vdd  vdd   sg13_hv_pmos w=16u l=4u    $ same as XMP1
-XMo2    ib_pmo  p1   vdd  vdd   sg13_hv_pmos w=16u l=4u    $ same as XMP1
-XMo3    ib_psi  p1   vdd  vdd   sg13_hv_pmos w=16u l=4u    $ same as XMP1
-XMo4    ib_pso  p1   vdd  vdd   sg13_hv_pmos w=16u l=4u    $ same as XMP1
+XMo1    ib_pmi  p1   vdd  vdd   sg13_hv_pmos w=8u  l=4u    $ half of XMP1, the preamp tail is four times this
+XMo2    ib_pmo  p1   vdd  vdd   sg13_hv_pmos w=8u  l=4u    $ same as XMo1
+XMo3    ib_psi  p1   vdd  vdd   sg13_hv_pmos w=8u  l=4u    $ same as XMo1
+XMo4    ib_pso  p1   vdd  vdd   sg13_hv_pmos w=8u  l=4u    $ same as XMo1
 XMo6    ib_int  n1   vss  vss   sg13_hv_nmos w=6u  l=2u    $ same as XMN1
 
 XCn1    n1    vss   cap_cmim w=15u l=15u                   $ 0.34 pF, quiet output gates

@@ -10,14 +10,17 @@
 * ------------------------------------------------------------------------------
 * Bias and port levels
 * ------------------------------------------------------------------------------
-XMP_ib   ib     ib     vdd    vdd    sg13_hv_pmos w=8u     l=2u  $ 10 uA
-XMP_lad  vl     ib     vdd    vdd    sg13_hv_pmos w=8u     l=2u  $ 10 uA into the ladder
-XR_a     vl     vbn    vss    rppd         w=1u     l=200u  $ 52 kOhm, tail Vds 0.36 V
-XMN_bn   vbn    vbn    vss    vss    sg13_hv_nmos w=10u    l=4u  $ tail reference
+XMP_ib   ib     ib     vdd    vdd    sg13_hv_pmos w=4u     l=2u  $ 5 uA
+XMP_lad  vl     ib     vdd    vdd    sg13_hv_pmos w=4u     l=2u  $ 5 uA into the ladder
+XR_a     vl     vbn    vss    rppd         w=1u     l=400u  $ 104 kOhm, tail Vds 0.36 V
+XMN_bn   vbn    vbn    vss    vss    sg13_hv_nmos w=5u     l=4u  $ tail reference at 5 uA
 XC_vl    vl     vss    cap_cmim     w=18u    l=18u         $ 0.5 pF, shared by four gates
 
-XMN_ta   ta     vbn    vss    vss    sg13_hv_nmos w=10u    l=4u  $ cell A 10 uA
-XMN_tb   tb     vbn    vss    vss    sg13_hv_nmos w=10u    l=4u  $ cell B 10 uA
+* The tails carry 11.5 uA, not 10 uA, because the preamp pole fell from 40 to
+* 20 MHz and the quads no longer switch fully at 40 MHz. The slope then stays
+* at least what it was with 10 uA tails at 5 to 40 MHz.
+XMN_ta   ta     vbn    vss    vss    sg13_hv_nmos w=11.5u  l=4u  $ cell A 11.5 uA
+XMN_tb   tb     vbn    vss    vss    sg13_hv_nmos w=11.5u  l=4u  $ cell B 11.5 uA
 
 * ------------------------------------------------------------------------------
 * Lower-port coupling

@@ -8,8 +8,8 @@
 * Bias
 * ------------------------------------------------------------------------------
 * ib is sourced by the constant-gm core, unlike the other blocks' ib pins.
-XMN_ib   ib     ib     vss    vss    sg13_hv_nmos w=4u    l=4u  $ 10 uA
-XMN_t    tail   ib     vss    vss    sg13_hv_nmos w=16u   l=4u  $ 40 uA
+XMN_ib   ib     ib     vss    vss    sg13_hv_nmos w=4u    l=4u  $ 5.5 uA
+XMN_t    tail   ib     vss    vss    sg13_hv_nmos w=16u   l=4u  $ 22 uA
 XC_ib    ib     vss    cap_cmim     w=10u   l=10u          $ 150 fF
 
 * ------------------------------------------------------------------------------
@@ -28,8 +28,11 @@ XC_rf    rf     vss    cap_cmim     w=37u   l=37u          $ 2 pF, 400 kHz with 
 * ------------------------------------------------------------------------------
 XM_in    outn   in     tail   vss    sg13_hv_nmos w=20u   l=0.5u $ near weak inversion, small gate on the section node
 XM_rf    outp   rf     tail   vss    sg13_hv_nmos w=20u   l=0.5u $ same as XM_in
-XR_ln    vdd    outn   vss    rppd         w=2u    l=208u  $ 27 kOhm, pole near 40 MHz with the multiplier ports
-XR_lp    vdd    outp   vss    rppd         w=2u    l=208u  $ same as XR_ln
+* The loads are twice the resistance at half the tail, which keeps the gain
+* and the Miller capacitance on the section node, and moves the port pole
+* from 40 to about 20 MHz.
+XR_ln    vdd    outn   vss    rppd         w=2u    l=416u  $ 54 kOhm, gain about 7 near weak inversion
+XR_lp    vdd    outp   vss    rppd         w=2u    l=416u  $ same as XR_ln
 
 * ------------------------------------------------------------------------------
 * Wiring

@@ -24,8 +24,8 @@ XCv     vcm  vss  cap_cmim w=26u l=26u                     $ 1 pF against supply
 * ------------------------------------------------------------------------------
 * Tail from the replica
 * ------------------------------------------------------------------------------
-XMPt    nt   mid  vdd  vdd  sg13_hv_pmos w=6u  l=1u        $ Itune/4 at the replica's Vgs
-XMNt    nt   nt   vss  vss  sg13_hv_nmos w=2u  l=2u        $ quarter of XMNtc, so the tail is Itune
+XMPt    nt   mid  vdd  vdd  sg13_hv_pmos w=3u  l=1u        $ Itune/8 at the replica's Vgs
+XMNt    nt   nt   vss  vss  sg13_hv_nmos w=1u  l=2u        $ an eighth of XMNtc, so the tail is Itune
 XMNtc   tail nt   vss  vss  sg13_hv_nmos w=8u  l=2u        $ Itune
 
 * ------------------------------------------------------------------------------
