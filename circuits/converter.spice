@@ -1,15 +1,15 @@
 * ------------------------------------------------------------------------------
 * converter.spice   square-law tuning converter and V2 replica
 * ------------------------------------------------------------------------------
-* Mc turns vtune into 2 Itune = Kc (vtune - Vtc)^2, which runs through a replica
-* of two core PMOS pairs, so every core branch rests at Itune and
+* Mc turns vtune into Itune = Kc (vtune - Vtc)^2, which runs through a replica
+* of one core PMOS pair, so every core branch rests at Itune and
 * w0 = 4 sqrt(K Kc) (vtune - Vtc) / C is linear in vtune. A floor current
 * keeps the stack alive at the low rail. Its gate line vfl is shared by master
 * and slave, so that the two floors differ only by their own XMNf. At the high
 * rail the clamp follower holds v2n at a headroom replica of the core's NMOS
 * mirror, so V2 stops where the core's M2 would leave saturation, at any
 * supply and corner.
-* Loads outside the pair take mid and v2c, quarter-current copies of the
+* Loads outside the pair take mid and v2c, eighth-current copies of the
 * replica, because signal from their gates on mr or v2n would move one
 * section's V2 at fref.
 
@@ -18,29 +18,30 @@
 * ------------------------------------------------------------------------------
 * V2 replica stack
 * ------------------------------------------------------------------------------
-* Separate devices, since copies made with m share one mismatch draw.
-XMRt1   mr   mr   vdd  vdd  sg13_hv_pmos w=48u l=2u        $ core W/L at four times the area
-XMRt2   mr   mr   vdd  vdd  sg13_hv_pmos w=48u l=2u        $ same as XMRt1
-XMRb1   v2n  v2n  mr   mr   sg13_hv_pmos w=48u l=2u        $ same as XMRt1, well on source as the core M2
-XMRb2   v2n  v2n  mr   mr   sg13_hv_pmos w=48u l=2u        $ same as XMRt1
-XCd     v2n  vdd  cap_cmim w=26u l=26u                     $ 1 pF, keeps signal off V2, pole above 5 MHz
+* Separate devices, since copies made with m share one mismatch draw. Each
+* pair carries Itune at the core's density with four times the core's area.
+XMRt1   mr   mr   vdd  vdd  sg13_hv_pmos w=34u l=2.83u     $ half the core W/L at 96 um2
+XMRt2   mr   mr   vdd  vdd  sg13_hv_pmos w=34u l=2.83u     $ same as XMRt1
+XMRb1   v2n  v2n  mr   mr   sg13_hv_pmos w=34u l=2.83u     $ same as XMRt1, well on source as the core M2
+XMRb2   v2n  v2n  mr   mr   sg13_hv_pmos w=34u l=2.83u     $ same as XMRt1
+XCd     v2n  vdd  cap_cmim w=26u l=26u                     $ 1 pF, keeps signal off V2, pole above 2.5 MHz
 
 * ------------------------------------------------------------------------------
 * Square-law V-to-I
 * ------------------------------------------------------------------------------
-XMc     v2n  vtune vss vss  sg13_hv_nmos w=18u l=12u       $ Kc 85 uA/V2 at 216 um2 for matching
-XMNf    v2n  vfl  vss  vss  sg13_hv_nmos w=14u l=16u       $ floor 17.5 uA, w0 near a quarter of the band top
+XMc     v2n  vtune vss vss  sg13_hv_nmos w=12.7u l=17u     $ Kc 42 uA/V2 at 216 um2 for matching
+XMNf    v2n  vfl  vss  vss  sg13_hv_nmos w=9.8u l=22.4u    $ floor 8.75 uA at 220 um2, w0 near a quarter of the band top
 
 * ------------------------------------------------------------------------------
 * Copies for loads outside the pair
 * ------------------------------------------------------------------------------
-XMA     na   mr   vdd  vdd  sg13_hv_pmos w=12u l=2u        $ Itune/4, follows floor and clamp
-XNA     na   na   vss  vss  sg13_hv_nmos w=2u  l=2u        $ diode of the Itune/4 copies, long for matching
+XMA     na   mr   vdd  vdd  sg13_hv_pmos w=8.5u l=2.83u    $ Itune/8, follows floor and clamp
+XNA     na   na   vss  vss  sg13_hv_nmos w=2u  l=2u        $ diode of the Itune/8 copies, long for matching
 XNB     mid  na   vss  vss  sg13_hv_nmos w=2u  l=2u        $ same as XNA, feeds the quiescent-level copy
 XNC     v2c  na   vss  vss  sg13_hv_nmos w=2u  l=2u        $ same as XNA, feeds the V2 copy
-XMM     mid  mid  vdd  vdd  sg13_hv_pmos w=6u  l=1u        $ core M1 at a quarter, the sections' quiescent level
-XMV1    mv   mv   vdd  vdd  sg13_hv_pmos w=6u  l=1u        $ same as XMM
-XMV2    v2c  v2c  mv   mv   sg13_hv_pmos w=6u  l=1u        $ same as XMM, well on source
+XMM     mid  mid  vdd  vdd  sg13_hv_pmos w=3u  l=1u        $ core M1 at an eighth, the sections' quiescent level
+XMV1    mv   mv   vdd  vdd  sg13_hv_pmos w=3u  l=1u        $ same as XMM
+XMV2    v2c  v2c  mv   mv   sg13_hv_pmos w=3u  l=1u        $ same as XMM, well on source
 XCm     mid  vdd  cap_cmim w=26u l=26u                     $ 1 pF
 XCc     v2c  vdd  cap_cmim w=26u l=26u                     $ 1 pF
 
@@ -55,12 +56,12 @@ XMPi    ib   ib   vdd  vdd  sg13_hv_pmos w=8u  l=4u        $ takes the 10 uA ref
 * The tap's cascodes get lines of their own at the levels of V2 and vcn, so the
 * tap copies sit at the Vds of the section's other copies at every Itune. On
 * V2 or vcn themselves the tap swing would reach the section (1 pF each).
-XMPt1   mt   mt   vdd  vdd  sg13_hv_pmos w=3u  l=1u        $ core M1 at an eighth, Itune/8
-XMPt2   vcp  vcp  mt   mt   sg13_hv_pmos w=3u  l=1u        $ core M2 at an eighth, well on source, so vcp sits at V2
-XNT     vcp  na   vss  vss  sg13_hv_nmos w=1u  l=2u        $ half of XNA, Itune/8
+XMPt1   mt   mt   vdd  vdd  sg13_hv_pmos w=1.5u l=1u       $ core M1 at a sixteenth, Itune/16
+XMPt2   vcp  vcp  mt   mt   sg13_hv_pmos w=1.5u l=1u       $ core M2 at a sixteenth, well on source, so vcp sits at V2
+XNT     vcp  na   vss  vss  sg13_hv_nmos w=1u  l=2u        $ half of XNA, Itune/16
 XCp     vcp  vdd  cap_cmim w=26u l=26u                     $ 1 pF takes up the tap swing through Cgd
-XMPc    vct  mr   vdd  vdd  sg13_hv_pmos w=6u  l=2u        $ half of XMPn, Itune/8
-XMNc    vct  vct  vss  vss  sg13_hv_nmos w=0.75u l=8u      $ XMNn at half width, so vct sits at vcn
+XMPc    vct  mr   vdd  vdd  sg13_hv_pmos w=4.25u l=2.83u   $ half of XMPn, Itune/16
+XMNc    vct  vct  vss  vss  sg13_hv_nmos w=0.75u l=16u     $ XMNn at twice its length, so vct sits at vcn
 XCt     vct  vss  cap_cmim w=26u l=26u                     $ 1 pF, as XCp
 
 * ------------------------------------------------------------------------------
@@ -68,8 +69,8 @@ XCt     vct  vss  cap_cmim w=26u l=26u                     $ 1 pF, as XCp
 * ------------------------------------------------------------------------------
 * vcn follows Itune, so the core mirrors keep their Vds margin up to the band
 * top, where a fixed bias let them fall into triode and f90 fell with vtune.
-XMPn    vcn  mr   vdd  vdd  sg13_hv_pmos w=12u l=2u        $ Itune/4
-XMNn    vcn  vcn  vss  vss  sg13_hv_nmos w=1.5u l=8u       $ twice the mirror's Vov above its Vt
+XMPn    vcn  mr   vdd  vdd  sg13_hv_pmos w=8.5u l=2.83u    $ Itune/8
+XMNn    vcn  vcn  vss  vss  sg13_hv_nmos w=0.75u l=8u      $ twice the mirror's Vov above its Vt
 XCn     vcn  vss  cap_cmim w=18u l=18u                     $ 0.5 pF
 
 * ------------------------------------------------------------------------------
@@ -78,7 +79,7 @@ XCn     vcn  vss  cap_cmim w=18u l=18u                     $ 0.5 pF
 XMPr    rg   ib   vdd  vdd  sg13_hv_pmos w=1u  l=2u        $ 2.5 uA
 XMRr2   rg   rg   r1   vss  sg13_hv_nmos w=1.9u l=2.5u     $ core NMOS mirror at its own density
 XMRr1   r1   r1   vss  vss  sg13_hv_nmos w=1.9u l=2.5u     $ same as XMRr2
-XMcl    vdd  rg   v2n  vss  sg13_hv_nmos w=2u  l=1u        $ off until v2n falls to r1
+XMcl    vdd  rg   v2n  vss  sg13_hv_nmos w=1u  l=1u        $ off until v2n falls to r1, sized to the replica's Itune
 
 * wire estimates
 Cw_mr   mr   vss  10f

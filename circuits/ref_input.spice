@@ -25,8 +25,8 @@ XCv     vcm  vss  cap_cmim w=26u l=26u                     $ 1 pF against supply
 * Tail from the replica
 * ------------------------------------------------------------------------------
 XMPt    nt   mid  vdd  vdd  sg13_hv_pmos w=3u  l=1u        $ Itune/8 at the replica's Vgs
-XMNt    nt   nt   vss  vss  sg13_hv_nmos w=1u  l=2u        $ an eighth of XMNtc, so the tail is Itune
-XMNtc   tail nt   vss  vss  sg13_hv_nmos w=8u  l=2u        $ Itune
+XMNt    nt   nt   vss  vss  sg13_hv_nmos w=2u  l=2u        $ an eighth of XMNtc, so the tail is Itune
+XMNtc   tail nt   vss  vss  sg13_hv_nmos w=16u l=2u        $ Itune, 2 um units as XMNt, since a 1 um XMNt left mi 10 % low
 
 * ------------------------------------------------------------------------------
 * Pair and output mirror
