@@ -10,7 +10,7 @@
 
 XMPB    ib    ib    vdd   vdd   sg13_hv_pmos w=100u l=1u   $ 10 uA reference diode
 XMPT    tail  ib    vdd   vdd   sg13_hv_pmos w=100u l=1u   $ 10 uA tail, 0.15 V headroom
-XMP6    out   ib    vdd   vdd   sg13_hv_pmos w=200u l=1u   $ 20 uA output stage
+XMP6    out   ib    vdd   vdd   sg13_hv_pmos w=180u l=1u   $ 18 uA output stage, enough for the Mc gates and 1 pF
 
 * ------------------------------------------------------------------------------
 * Input stage
@@ -26,7 +26,7 @@ XMN4    n1    nm    vss   vss   sg13_hv_nmos w=20u  l=1u   $ 5 uA, density of ou
 * Output stage and compensation
 * ------------------------------------------------------------------------------
 
-XMN5    out   n1    vss   vss   sg13_hv_nmos w=80u  l=1u   $ four times XMN4 for no systematic offset
+XMN5    out   n1    vss   vss   sg13_hv_nmos w=72u  l=1u   $ 3.6 times XMN4 for no systematic offset
 XRz     n1    nz    vss   rppd w=2u l=62u                  $ 8 kOhm, zero near 12 MHz
 XCc     nz    out   cap_cmim w=38.3u l=38.3u               $ 2.2 pF, unity gain 6 to 12 MHz
 
