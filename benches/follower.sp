@@ -38,8 +38,8 @@ Vsum    sum   0     1.2
 Rsum    sig_out sum 50
 Iibm    ibm   0     10u
 Iibs    ibs   0     10u
-Iibpsi  vdd   ibpsi 11u                                $ the replica preamps take their current in
-Iibpso  vdd   ibpso 11u
+Iibpsi  vdd   ibpsi 5.5u                               $ the replica preamps take their current in
+Iibpso  vdd   ibpso 5.5u
 XCl     out   0     cap_cmim w=25.8u l=25.8u                 $ 1 pF, eight further slaves and wiring
 
 .control

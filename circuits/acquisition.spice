@@ -5,13 +5,13 @@
 * slow_hot and 20 MHz mi then falls to about 12 mV, the quads stop switching
 * and the loop climbs at 35 mV/us. XMlx pulls on the master converter's V2
 * copy, which feeds the prefilter alone, while Mc is off. XMlc takes the
-* reference over once Mc carries about 6 uA, under a third of its 20 uA at the
+* reference over once Mc carries about 3 uA, under a third of its 10 uA at the
 * lowest lock point (5 MHz, fast_cold), so XMlx is off at every lock point.
 
 .subckt acquisition vdd vss vtune v2c ib
 
 XMlr    lift ib    vdd  vdd  sg13_hv_pmos w=1u   l=16u     $ about 0.35 uA from the converter's reference
-XMlc    lift vtune vss  vss  sg13_hv_nmos w=1.1u l=12u     $ Mc's L and a sixteenth of its W, so it turns on with Mc
+XMlc    lift vtune vss  vss  sg13_hv_nmos w=1.56u l=17u    $ Mc's L and an eighth of its W, so it turns on with Mc
 XMld    lift lift  vss  vss  sg13_hv_nmos w=1u   l=4u      $ takes what XMlc leaves
 XMlx    v2c  lift  vss  vss  sg13_hv_nmos w=10u  l=4u      $ ten times XMld, 3.8 uA below Vtc
 

@@ -5,7 +5,8 @@
 * output node carries a tap dummy and a preamp, so mo and so see one load.
 * The master's preamps are the detector's own and sit outside, so the slave
 * carries replicas of them here, with dummy loads in place of the multiplier.
-* The master's tap drains into a diode held near 1 V, the slave's into sig_out.
+* The master's tap drains into a class-AB follower pair near 1.7 V, the
+* slave's into sig_out.
 * The tap branch is cascoded, so neither load reaches the sections.
 * The prefilter takes its V2 from the master converter's copy at v2nm, not
 * from v2m, because its signal on v2m would reach the master alone.
@@ -24,8 +25,18 @@
 Xconvm  vdd vss vtune v2m v2nm midm vcnm vcpm vctm ibm vfl converter
 Xapm    vdd vss mi mo tapm v2m vcnm vcpm vctm band1 band0 allpass
 Xdumm   vdd vss mo v2m vcnm tap_dummy
-XMtb    tapm ibm  vdd  vdd  sg13_hv_pmos w=4u  l=2u        $ 10 uA from the converter's reference
-XMtl    tapm tapm vss  vss  sg13_hv_nmos w=4u  l=2u        $ holds the master's tap near 1 V
+
+* master's tap load
+* The tap swings by the mi current, about 50 uA peak. A 10 uA diode clipped it
+* from 0.2 to 1.2 V, and the tap cascodes left saturation on the low side,
+* which moved the master against the slave by 0.5 %. The follower pair holds
+* tapm within a few hundred mV, where both cascodes stay saturated.
+XMtb    tgn  ibm  vdd  vdd  sg13_hv_pmos w=4u  l=2u        $ 10 uA from the converter's reference
+XMtsn   tgn  tgn  tm   vss  sg13_hv_nmos w=8u  l=1u        $ string diode, source near tapm as XMtfn's
+XMtsp   tgp  tgp  tm   tm   sg13_hv_pmos w=16u l=1u        $ string diode, well on source as XMtfp's
+XMtsb   tgp  tgp  vss  vss  sg13_hv_nmos w=4u  l=1u        $ puts tgp near 0.9 V, so tapm sits near 1.7 V
+XMtfn   vdd  tgn  tapm vss  sg13_hv_nmos w=4u  l=1u        $ half of XMtsn, 5 uA at rest, sources the tap's low half
+XMtfp   vss  tgp  tapm tapm sg13_hv_pmos w=8u  l=1u        $ half of XMtsp, sinks the tap's high half
 
 * ------------------------------------------------------------------------------
 * Slave
@@ -57,10 +68,10 @@ XCfl    vfl  vss  cap_cmim w=26u l=26u                     $ 1 pF keeps the slav
 * ------------------------------------------------------------------------------
 Xpresi  vdd vss si rsip rsin ibpsi preamp
 Xpreso  vdd vss so rsop rson ibpso preamp
-Crsip   rsip vss 0.11p                                     $ multiplier port load, 110 fF
-Crsin   rsin vss 0.11p
-Crsop   rsop vss 0.11p
-Crson   rson vss 0.11p
+XCrsip  rsip  vss  cap_cmim w=8.6u l=8.6u                   $ multiplier port load, 110 fF
+XCrsin  rsin  vss  cap_cmim w=8.6u l=8.6u                   $ same as XCrsip
+XCrsop  rsop  vss  cap_cmim w=8.6u l=8.6u                   $ same as XCrsip
+XCrson  rson  vss  cap_cmim w=8.6u l=8.6u                   $ same as XCrsip
 
 * wire estimates
 Cw_vt   vtune vss 30f
