@@ -1,7 +1,7 @@
 * ------------------------------------------------------------------------------
 * bias.spice   bench-current mirrors and constant-gm core
 * ------------------------------------------------------------------------------
-* The converters, the follower and the integrator take 10 uA, the multiplier
+* The integrator takes 10 uA, the converters, the follower and the multiplier
 * 5 uA and each preamp about 5.5 uA. The sections, the follower and the
 * multiplier take copies of the bench current, so the multiplier's slope
 * (4/pi) I R stays flat over temperature. The preamps and the integrator take
@@ -14,9 +14,9 @@
 * ------------------------------------------------------------------------------
 XMd     ibias   ibias vss vss sg13_hv_nmos w=4u l=4u       $ 16 um2 per device, 2 % copy error sigma
 XM5     ib_mult ibias vss vss sg13_hv_nmos w=2u l=4u       $ half of XMd, the multiplier scales it up
-XM7     ib_fol  ibias vss vss sg13_hv_nmos w=4u l=4u       $ same as XMd
-XM8     ib_cm   ibias vss vss sg13_hv_nmos w=4u l=4u       $ same as XMd
-XM9     ib_cs   ibias vss vss sg13_hv_nmos w=4u l=4u       $ same as XMd
+XM7     ib_fol  ibias vss vss sg13_hv_nmos w=2u l=4u       $ half of XMd, 5 uA
+XM8     ib_cm   ibias vss vss sg13_hv_nmos w=2u l=4u       $ half of XMd, 5 uA
+XM9     ib_cs   ibias vss vss sg13_hv_nmos w=2u l=4u       $ same as XM8
 
 * ------------------------------------------------------------------------------
 * Constant-gm core

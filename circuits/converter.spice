@@ -48,7 +48,7 @@ XCc     v2c  vdd  cap_cmim w=26u l=26u                     $ 1 pF
 * ------------------------------------------------------------------------------
 * Reference
 * ------------------------------------------------------------------------------
-XMPi    ib   ib   vdd  vdd  sg13_hv_pmos w=8u  l=4u        $ takes the 10 uA reference
+XMPi    ib   ib   vdd  vdd  sg13_hv_pmos w=4u  l=4u        $ takes the 5 uA reference at the old density
 
 * ------------------------------------------------------------------------------
 * Tap cascode bias

@@ -8,8 +8,8 @@
 * Bias
 * ------------------------------------------------------------------------------
 
-XMPB    ib    ib    vdd   vdd   sg13_hv_pmos w=100u l=1u   $ 10 uA reference diode
-XMPT    tail  ib    vdd   vdd   sg13_hv_pmos w=100u l=1u   $ 10 uA tail, 0.15 V headroom
+XMPB    ib    ib    vdd   vdd   sg13_hv_pmos w=50u l=1u    $ 5 uA reference diode
+XMPT    tail  ib    vdd   vdd   sg13_hv_pmos w=100u l=1u   $ 10 uA tail, twice XMPB, 0.15 V headroom
 XMP6    out   ib    vdd   vdd   sg13_hv_pmos w=180u l=1u   $ 18 uA output stage, enough for the Mc gates and 1 pF
 
 * ------------------------------------------------------------------------------
