@@ -63,6 +63,7 @@ set hlast = 0
 set tap_gain = 0
 set tap_thd = 0
 set tap_phase = 0
+set in_thd = 0
 repeat 5
   let amid = sqrt($alo*$ahi)
   alterparam amp = $&amid
@@ -96,6 +97,13 @@ repeat 5
     let n = n + 1
   end
   let tthd = 100*sqrt(tsum)/(2*sqrt(tapc^2 + taps^2))
+  let isum = 0
+  let n = 2
+  while n < 8
+    let isum = isum + 4*(mean(iin*cos(n*w))^2 + mean(iin*sin(n*w))^2)
+    let n = n + 1
+  end
+  let ithd = 100*sqrt(isum)/(2*sqrt(inc^2 + ins^2))
   let tre = -(tapc*inc + taps*ins)/(inc^2 + ins^2)
   let tgain = 100*(tre/abs(tre)*sqrt(tapc^2 + taps^2)/sqrt(inc^2 + ins^2) - 1)
   let tphase = 180/pi*atan((taps*inc - tapc*ins)/(tapc*inc + taps*ins))
@@ -107,6 +115,7 @@ repeat 5
     set tap_gain = "$&tgain"
     set tap_thd = "$&tthd"
     set tap_phase = "$&tphase"
+    set in_thd = "$&ithd"
   end
   destroy
 end
@@ -121,5 +130,6 @@ echo "dr_db = $&dr"
 echo "tap_gain_err_pct = $tap_gain"
 echo "tap_thd_pct = $tap_thd"
 echo "tap_phase_deg = $tap_phase"
+echo "in_thd_pct = $in_thd"
 .endc
 .end

@@ -15,8 +15,8 @@
 XMd     ibias   ibias vss vss sg13_hv_nmos w=4u l=4u       $ 16 um2 per device, 2 % copy error sigma
 XM5     ib_mult ibias vss vss sg13_hv_nmos w=2u l=4u       $ half of XMd, the multiplier scales it up
 XM7     ib_fol  ibias vss vss sg13_hv_nmos w=2u l=4u       $ half of XMd, 5 uA
-XM8     ib_cm   ibias vss vss sg13_hv_nmos w=2u l=4u       $ half of XMd, 5 uA
-XM9     ib_cs   ibias vss vss sg13_hv_nmos w=2u l=4u       $ same as XM8
+XM8     ib_cm   ibias vss vss sg13_hv_nmos w=4u l=8u       $ half of XMd's W/L, 5 uA at 32 um2
+XM9     ib_cs   ibias vss vss sg13_hv_nmos w=4u l=8u       $ same as XM8
 
 * ------------------------------------------------------------------------------
 * Constant-gm core

@@ -48,7 +48,7 @@ XCc     v2c  vdd  cap_cmim w=26u l=26u                     $ 1 pF
 * ------------------------------------------------------------------------------
 * Reference
 * ------------------------------------------------------------------------------
-XMPi    ib   ib   vdd  vdd  sg13_hv_pmos w=4u  l=4u        $ takes the 5 uA reference at the old density
+XMPi    ib   ib   vdd  vdd  sg13_hv_pmos w=8u  l=8u        $ 5 uA reference, so XMPr and the ib copies keep their currents
 
 * ------------------------------------------------------------------------------
 * Tap cascode bias
@@ -57,7 +57,7 @@ XMPi    ib   ib   vdd  vdd  sg13_hv_pmos w=4u  l=4u        $ takes the 5 uA refe
 * tap copies sit at the Vds of the section's other copies at every Itune. On
 * V2 or vcn themselves the tap swing would reach the section (1 pF each).
 XMPt1   mt   mt   vdd  vdd  sg13_hv_pmos w=1.5u l=1u       $ core M1 at a sixteenth, Itune/16
-XMPt2   vcp  vcp  mt   mt   sg13_hv_pmos w=1.5u l=1u       $ core M2 at a sixteenth, well on source, so vcp sits at V2
+XMPt2   vcp  vcp  mt   mt   sg13_hv_pmos w=0.75u l=1u      $ core M2 at a 32nd, well on source, vcp about 0.1 V below V2
 XNT     vcp  na   vss  vss  sg13_hv_nmos w=1u  l=2u        $ half of XNA, Itune/16
 XCp     vcp  vdd  cap_cmim w=26u l=26u                     $ 1 pF takes up the tap swing through Cgd
 XMPc    vct  mr   vdd  vdd  sg13_hv_pmos w=4.25u l=2.83u   $ half of XMPn, Itune/16
@@ -76,10 +76,10 @@ XCn     vcn  vss  cap_cmim w=18u l=18u                     $ 0.5 pF
 * ------------------------------------------------------------------------------
 * Headroom clamp
 * ------------------------------------------------------------------------------
-XMPr    rg   ib   vdd  vdd  sg13_hv_pmos w=1u  l=2u        $ 2.5 uA
-XMRr2   rg   rg   r1   vss  sg13_hv_nmos w=1.9u l=2.5u     $ core NMOS mirror at its own density
-XMRr1   r1   r1   vss  vss  sg13_hv_nmos w=1.9u l=2.5u     $ same as XMRr2
-XMcl    vdd  rg   v2n  vss  sg13_hv_nmos w=1u  l=1u        $ off until v2n falls to r1, sized to the replica's Itune
+XMPr    rg   ib   vdd  vdd  sg13_hv_pmos w=4u  l=8u        $ 2.5 uA, 32 um2 for matching
+XMRr2   rg   rg   r1   vss  sg13_hv_nmos w=7.6u l=10u      $ core NMOS mirror at its own density, 76 um2
+XMRr1   r1   r1   vss  vss  sg13_hv_nmos w=7.6u l=10u      $ same as XMRr2
+XMcl    vdd  rg   v2n  vss  sg13_hv_nmos w=4u  l=4u        $ off until v2n falls to r1, W/L for the replica's Itune
 
 * wire estimates
 Cw_mr   mr   vss  10f

@@ -5,7 +5,7 @@
 * output node carries a tap dummy and a preamp, so mo and so see one load.
 * The master's preamps are the detector's own and sit outside, so the slave
 * carries replicas of them here, with dummy loads in place of the multiplier.
-* The master's tap drains into a class-AB follower pair near 1.7 V, the
+* The master's tap drains into a class-AB follower pair near 1.2 V, the
 * slave's into sig_out.
 * The tap branch is cascoded, so neither load reaches the sections.
 * The prefilter takes its V2 from the master converter's copy at v2nm, not
@@ -31,11 +31,11 @@ Xdumm   vdd vss mo v2m vcnm tap_dummy
 * from 0.2 to 1.2 V, and the tap cascodes left saturation on the low side,
 * which moved the master against the slave by 0.5 %. The follower pair holds
 * tapm within a few hundred mV, where both cascodes stay saturated.
-XMtb    tgn  ibm  vdd  vdd  sg13_hv_pmos w=1u  l=2u        $ 2.5 uA from the converter's reference
+XMtb    tgn  ibm  vdd  vdd  sg13_hv_pmos w=2u  l=2u        $ 5 uA from the converter's reference
 XMtsn   tgn  tgn  tm   vss  sg13_hv_nmos w=8u  l=1u        $ string diode, source near tapm as XMtfn's
 XMtsp   tgp  tgp  tm   tm   sg13_hv_pmos w=16u l=1u        $ string diode, well on source as XMtfp's
-XMtsb   tgp  tgp  vss  vss  sg13_hv_nmos w=4u  l=1u        $ puts tgp near 0.9 V, so tapm sits near 1.7 V
-XMtfn   vdd  tgn  tapm vss  sg13_hv_nmos w=4u  l=1u        $ half of XMtsn, 1.3 uA at rest, sources the tap's low half
+XRtb    tgp  vss  vss  rppd w=1u l=309u                    $ 80 kOhm, tgp near 0.4 V, so tapm sits near 1.2 V like sig_out
+XMtfn   vdd  tgn  tapm vss  sg13_hv_nmos w=4u  l=1u        $ half of XMtsn, 2.5 uA at rest, sources the tap's low half
 XMtfp   vss  tgp  tapm tapm sg13_hv_pmos w=8u  l=1u        $ half of XMtsp, sinks the tap's high half
 
 * ------------------------------------------------------------------------------

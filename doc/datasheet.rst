@@ -75,21 +75,23 @@ section.
 3.2 Tuning law
 --------------
 
-The converter turns vtune into 2 Itune = Kc (vtune - Vtc)^2 through an NMOS
-(18/12) and passes it through a replica of two core PMOS at twice their width,
-drawn as four separate devices, which sets v2n. Every core branch then rests
-at Itune and
+The converter turns vtune into Itune = Kc (vtune - Vtc)^2 through an NMOS
+(12.7/17, Kc about 42 uA/V^2) and passes it through a replica of one pair of
+core PMOS at half their W/L and twice their area, drawn as four separate
+devices, which sets v2n. Every core branch then rests at Itune and
 
     w0 = 1/(RC) = 4 sqrt(K Kc) (vtune - Vtc) / C,
 
-linear in vtune. A 17.5 uA floor holds the master's 90-degree frequency near
+linear in vtune. An 8.75 uA floor holds the master's 90-degree frequency near
 a quarter of its band top at the low rail, so that the detector still sees a
 usable reference there. The floor devices of master and slave share one gate
-line, so the two floors differ only by their own mismatch. At the high rail a follower holds v2n at a replica of
-the core's NMOS mirror, so V2 stops where the core would leave saturation at
-any supply and corner. Quarter-current copies of V2 and of the sections'
-quiescent level (``v2c`` and ``mid``) feed the prefilter and the input
-stages, so that none of their signal reaches the master's own V2.
+line, so the two floors differ only by their own mismatch. At the high rail a
+follower holds v2n at a replica of the core's NMOS mirror, so V2 stops where
+the core would leave saturation at any supply and corner. Copies of V2 and of
+the sections' quiescent level at Itune/8 (``v2c`` and ``mid``) feed the
+prefilter and the input stages, so that none of their signal reaches the
+master's own V2. The slave's converter takes vtune through a 26 kOhm, 10 pF
+low-pass outside the loop, which keeps the follower's noise off so.
 
 3.3 Bands
 ---------
@@ -97,8 +99,13 @@ stages, so that none of their signal reaches the master's own V2.
 The capacitor is switched in four bands, coded in binary on band1 and band0,
 by PMOS switches on the bottom plates inside each section. The switches
 decode the code themselves. A bench or a user selects the band from fref as
-below. The gated frequencies, 5 and 20 MHz, sit at 87 % of the top of their
-bands at slow_hot and 3.0 V, where the headroom clamp limits the range.
+below. The gated frequencies, 5 and 20 MHz, were placed at 87 % of the top of
+their bands at slow_hot and 3.0 V, where the headroom clamp limits the range.
+Band 3 has since been trimmed by 5 % of its capacitance, with the core PMOS
+scaled to 95 % of their area at the same W/L, which cuts every current that
+follows Itune at 20 MHz by about 10 %. By that ratio 20 MHz now sits near 83 %
+of the top of band 3 at slow_hot, an estimate that no run has measured. Band
+2 keeps its total capacitance.
 
 .. list-table::
    :header-rows: 1
@@ -110,19 +117,19 @@ bands at slow_hot and 3.0 V, where the headroom clamp limits the range.
      - fref
    * - 3
      - 1, 1
-     - 1.8 pF
+     - 1.71 pF
      - above 13 MHz
    * - 2
      - 1, 0
-     - 3.7 pF
+     - 3.72 pF
      - 8.2 to 13 MHz
    * - 1
      - 0, 1
-     - 6.35 pF
+     - 6.37 pF
      - 5.2 to 8.2 MHz
    * - 0
      - 0, 0
-     - 11.8 pF
+     - 11.82 pF
      - 5.2 MHz and below
 
 The band edges of the master, with vctrl held at 0 V and at vdd, are given in
@@ -165,10 +172,13 @@ now higher.
      - 6.26 to 58.64
      - 243 uA
 
-At the gated points Itune is 20.4 and 22.7 uA at fast_cold (5 and 20 MHz),
-31 and 32 uA at typ and about 52 uA at slow_hot. The core overdrive is then
-0.20 V at fast_cold and 0.41 V at slow_hot, and the mirrors' overdrive is at
-least 0.39 V.
+Before the band-3 trim, Itune at the gated points was 20.4 and 22.7 uA at
+fast_cold (5 and 20 MHz), 31 and 32 uA at typ and about 52 uA at slow_hot,
+the core overdrive 0.20 V at fast_cold and 0.41 V at slow_hot, and the
+mirrors' overdrive at least 0.39 V. At typ and 20 MHz the master section now
+draws 0.235 mA in seven branches, so Itune is about 33.5 uA (section 3.6).
+The other points at 20 MHz move by the same ratio and were not measured
+again.
 
 3.4 Reference path, detector and loop
 -------------------------------------
@@ -179,33 +189,112 @@ transconductance follows 1/R of the section. ``prefilter`` then passes its
 current through two copies of the section's low-pass half on the V2 copy,
 with their own band capacitors, so that the reference's 3rd and 5th harmonics
 fall against the fundamental by about five and thirteen at every tuning
-point. mi carries about 80 mV peak at lock. The slave is driven by
-``sig_input``, an rppd-degenerated NMOS pair into a current inverter whose
-output devices into si are copies of the prefilter's output devices into mi.
+point. mi carries about 63 mV peak at lock at typ and 20 MHz.
 
-Each of mi and mo feeds one preamp stage (a 20/0.5 NMOS pair of about 44 uA
-with 27 kOhm rppd loads, gain about 7) that is DC-coupled against its own
+Each of mi and mo feeds one preamp stage (a 20/0.5 NMOS pair of about 22 uA
+with 54 kOhm rppd loads, gain about 6) that is DC-coupled against its own
 input's level, taken through a 200 kOhm, 2 pF low-pass (400 kHz). The
 replica level ``mid`` sat 10 to 15 mV off the section nodes, which skewed
 the quads' duty cycle and put fref on vctrl (failure note 6.9). The preamps
-drive two Gilbert cells with x and y
-interchanged. Both pairs of both cells switch hard, so the detector slope Km
-is (4/pi) I R, about 0.9 V/rad, and holds within 2 % from -20 to 105 C. The
-upper pairs are DC-coupled to the preamps and the lower pairs AC-coupled at
-230 kHz. The rppd loads, a 1 pF capacitor and the integrator input set the
-ripple pole near 700 kHz. The preamps and the integrator take their currents
-from a constant-gm core with a start-up circuit in ``bias``. The multiplier's
-tails copy the bench current, because I R would otherwise follow 1/mu. A
-folded-cascode OTA with rppd degeneration integrates the detector output on
-10 pF into vctrl, and a two-stage Miller follower inside the loop drives
-vtune.
+drive two Gilbert cells with x and y interchanged. Both pairs of both cells
+switch hard, so the detector slope Km is (4/pi) I R, about 1.03 V/rad at typ
+and 20 MHz. The multiplier's tails carry 11.5 uA, because the preamp pole
+near 24 MHz would otherwise leave the quads short of full switching at
+40 MHz (failure note 7.9). The upper pairs are DC-coupled to the preamps and
+the lower pairs AC-coupled at 230 kHz. The rppd loads, a 1 pF capacitor and
+the integrator input set the ripple pole near 700 kHz. The preamps and the
+integrator take their currents from a constant-gm core with a start-up
+circuit in ``bias``. The multiplier's tails copy the bench current, because
+I R would otherwise follow 1/mu. A folded-cascode OTA with rppd degeneration
+integrates the detector output on 10 pF into vctrl, and a two-stage Miller
+follower inside the loop (18 uA output stage) drives vtune.
 
 Below Vtc the prefilter's poles would follow the master down to its floor,
 and mi would fall to about 12 mV at slow_hot, too little to switch the quads.
 The ``acquisition`` block therefore pulls 3.8 uA from the prefilter's V2 copy
 while the converter's Mc is off. A copy of Mc releases it once Mc carries
-about 6 uA, a third of its current at the lowest lock point, so it is off at
+about 3 uA, a third of its current at the lowest lock point, so it is off at
 lock (failure note 6.12).
+
+3.5 Signal input and tap output
+-------------------------------
+
+The slave is driven by ``sig_input``, a class-A stage. A resistive divider to
+0.65 vdd (97.5 and 52.5 kOhm on the pad side, a quiet divider of the same
+ratio from vss) feeds an NMOS pair degenerated by 5.8 kOhm, with tails of
+1.5 Itune each, into a current inverter whose output devices into si are
+copies of the prefilter's output devices into mi. Its THD at the amplitude
+where so reaches 1 % is about 0.7 %, so it sets the dynamic range. Two
+class-AB versions were built and not adopted (failure notes 7.4 to 7.6).
+
+The tap current of the slave leaves at sig_out. Its PMOS copy and NMOS mirror
+are cascoded on two lines of their own, made in each converter at the levels
+of V2 and vcn, so the tap copies sit at the Vds of the section's other copies
+and the tap swing reaches neither V2 nor vcn. The master's tap drains into a
+class-AB follower pair near 1.7 V, which keeps its cascodes saturated over
+the mi current's whole swing (failure note 7.2). The ``dr`` bench reads the
+tap current against the current into si at the amplitude where so reaches
+1 % THD (rows ``tap_gain`` and ``tap_thd``). About 1.2 % of the current into
+si flows into the slave's replica preamp, as it does into the detector's
+preamp on mi, so the tap gain reads about 1.5 % low (failure note 7.1).
+
+3.6 Supply current by block
+---------------------------
+
+The table gives the supply current of each block at typ, 3.3 V and 20 MHz,
+with vctrl held at the master's trim point and the reference and signal
+running. It comes from a scratch copy of the ``loop`` bench's run on commit
+547a6d0 (schematic), with each block on its own zero-volt source and the
+current averaged from 2 to 3 us. The copy is not part of the project. The
+budget column is that of the plan's revision 4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Block
+     - Current (mA)
+     - Budget (mA)
+   * - two all-pass sections
+     - 0.466
+     - 0.46
+   * - two tap dummies
+     - 0.065
+     - 0.065
+   * - two converters (each 54 uA, its replica 28 uA)
+     - 0.109
+     - 0.12
+   * - two preamps and the slave's two replicas
+     - 0.089
+     - 0.09
+   * - ``sig_input``
+     - 0.198
+     - 0.10
+   * - ``prefilter``
+     - 0.063
+     - 0.065
+   * - ``ref_input``
+     - 0.039
+     - 0.045
+   * - ``bias``
+     - 0.044
+     - 0.045
+   * - multiplier and integrator
+     - 0.063
+     - 0.065
+   * - follower
+     - 0.034
+     - 0.04
+   * - master's tap load, floor bias and ``acquisition``
+     - 0.012
+     - 0.012
+   * - total
+     - 1.184
+     - 1.127
+
+The ``loop`` bench reads 3.93 mW over its tracking window at the same point,
+against the 3.91 mW of the table's total. ``sig_input`` is 0.10 mA over its
+budget, and the other blocks together 0.04 mA under theirs.
 
 4 Characteristics
 =================

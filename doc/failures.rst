@@ -625,3 +625,176 @@ and ``loopgain`` benches on the schematic, nominal, at 20 MHz.
           within 0.1 mV, loopgain within 1 %, and the pair samples within
           0.001 percentage points. In the clean-clone run on commit cbd5b3d
           lock took at most 18.4 us at every point, from either rail.
+
+7 Power, dynamic range and tap output, revision 4
+=================================================
+
+The figures of this section come from ``signoff sim`` design runs on the
+schematic, nominal, and from scratch copies of their run folders where a note
+says so. Commits are named where a figure belongs to an intermediate circuit.
+
+7.1 Tap current 8 % low with 3.7 % THD
+--------------------------------------
+
+:Symptom: With the ``dr`` bench reading the tap current at sig_out against the
+          current into si, the circuit of commit 5bdfeeb gave a gain 8.1 %
+          low and 3.7 % THD at typ and 20 MHz.
+:Cause:   The NMOS cascode of the tap copy had its gate on vcp (1.29 V), so
+          the tap mirror XMN1a ran at 0.37 V against 0.69 to 0.76 V on the
+          section's other copies.
+:Fix:     Each converter makes two lines for the tap alone, vcp at the level
+          of V2 and vct at the level of vcn, from copies at Itune/16. The tap
+          copies then sit within 2 and 32 mV of the other copies. At typ and
+          20 MHz the gain is 1.4 % low and the THD 0.76 %, most of it the
+          input current's own. A scratch run with the slave's replica preamp
+          taken off si gave 0.22 % low, so about 1.2 % of the current into si
+          flows into that preamp's reference filter. The master's mi carries
+          the same load, so the rows keep it.
+
+7.2 Master 0.5 % ahead of the slave after the tap fix
+-----------------------------------------------------
+
+:Symptom: Tracking at typ and 20 MHz, nominal, from the trim point rose from
+          +0.26 % to +0.74 % with the tap fix of note 7.1 (commit f14b800).
+:Cause:   The master's tap drained into a 10 uA diode, while the mi current
+          reaches about 50 uA peak. In a scratch copy of the loop run the
+          master's tap swung from 0.20 to 1.22 V. With its NMOS cascode now
+          at the level of vcn, that cascode and the tap mirror left
+          saturation on the low half, and the master's ns1a swung from 0.18
+          to 0.64 V against 0.59 to 0.62 V in the slave. The master's
+          section saw the swing through the mirror's gate line.
+:Fix:     The master's tap drains into a class-AB follower pair biased from a
+          diode string at 2.5 uA, which holds tapm between 1.51 and 1.94 V.
+          The master's ns1a then swings from 0.57 to 0.64 V, and tracking at
+          the same point is -0.14 % (commit b9304d8).
+
+7.3 Follower noise at so
+------------------------
+
+:Symptom: The follower gave 21.6 uV of the 107 uV at so at fast_cold and
+          20 MHz.
+:Cause:   Its output noise reaches the slave's converter through vtune.
+:Fix:     The slave's vtune passes a 26 kOhm, 10 pF low-pass outside the
+          loop. In scratch copies of the ``dr`` run, 13 kOhm with 5 pF left
+          8.8 uV from the follower and 6.6 uV from the resistor, and 26 kOhm
+          with 10 pF 4.8 uV from the resistor and less than 6 uV from the
+          follower. The total fell from 107.2 to 105.1 uV. A larger
+          resistor alone does not help, because the filter's own noise is
+          set by kT/C.
+
+7.4 Class-AB input stage with a squaring tail
+---------------------------------------------
+
+:Symptom: A class-AB ``sig_input`` reached 0.19 % THD at 2.5 Itune at
+          100 kHz, but 2.7 % at 2.85 Itune at the 4 MHz tone of the ``dr``
+          bench at 20 MHz. In the whole circuit the dynamic range fell to
+          56.1 dB at typ, and at fast_cold the THD search found no amplitude
+          above 0.3 V.
+:Cause:   PMOS followers put sig_in and vss on a PMOS pair whose tail was
+          the sum current of a small square-law current inverter fed with
+          the pair's output difference. The tail reached the pair through
+          three nodes, a few ns in all, and the two currents reached the
+          output through different numbers of nodes. An instantaneous ideal
+          tail still left 0.87 %. The one-unit diodes that fed the four
+          output copies also raised the stage's noise to 104.5 uV at so.
+:Fix:     Not adopted. The stage stays class A (note 7.7).
+
+7.5 Class-AB input stage with its source driven at half the input
+-----------------------------------------------------------------
+
+:Symptom: A pseudo-differential pair with its common source held at exactly
+          half the input gave 6 to 10 % HD2 in a scratch bench with ideal
+          drives. At the best drive gain (0.39) it gave 0.96 % THD at
+          2.6 Itune at fast_cold, at 100 kHz and 4 MHz alike.
+:Cause:   The body effect moves Vt with the source, so the overdrives add to
+          a constant only if the source less Vt follows half the input. The
+          remaining HD2 and HD3 are static, from the pair's departure from
+          square law near 0.5 V of overdrive. A PMOS pair with its gates at
+          0 V leaves no room for its drain diodes, and its noise with real
+          diodes and mirrors came to 49 to 75 uV at so for mirror ratios of
+          1 to 4.
+:Fix:     Not adopted.
+
+7.6 Noise floor of the input stage's output copies
+--------------------------------------------------
+
+:Symptom: No input stage built from the present output devices meets 30 uV
+          of noise at so.
+:Cause:   The four PMOS and four NMOS copies into si, which must equal the
+          prefilter's copies into mi, give 25.7 uV at so at typ and 23.8 uV
+          at fast_cold on their own. Diodes of the same size that drive them
+          one to one double that noise power (36.4 and 33.5 uV), and
+          diodes at a quarter of the current multiply their share by 16.
+          At 0.10 mA the copies and a one-to-one inverter leave almost
+          nothing for the transconductor.
+:Fix:     None. The input stage's targets of 30 uV and 0.10 mA cannot both
+          be met with the copies that si and mi share.
+
+7.7 Supply power 4.29 mW after the block budget
+-----------------------------------------------
+
+:Symptom: With every block but ``sig_input`` at its budget, power at typ and
+          20 MHz was 4.285 mW (commit 1cdac72).
+:Cause:   ``sig_input`` still drew 0.277 mA, against its budget of 0.10 mA,
+          because its class-AB versions failed (notes 7.4 and 7.5).
+:Fix:     The class-A stage was cut instead. Its pad-side divider runs at
+          22 uA and its quiet side at 8 uA (was 66 and 33 uA), its bias
+          copies at Itune/8, and the bench-current copies to the converters
+          and the follower at 5 uA with their diodes halved, so every mirror
+          keeps its current. Power is 3.93 mW. The cost is the dividers'
+          noise: at fast_cold and 20 MHz the noise at so rose from 108.1 to
+          113.1 uV and the dynamic range fell from 55.6 to 54.6 dB. The
+          ``.noise`` of that run (circuit of commit 547a6d0) gives 68.6 uV
+          at so from ``sig_input``: XRua 32.0, XRia 23.5, the PMOS mirror
+          XMPm and XMPd 21.4 and 21.1, XRdeg 19.8, the tails 11.8 and 11.2,
+          the pair 10.9 and 10.7, the quiet divider 9.1 and each inverter
+          and output device 8.2 to 8.8 uV. The slave section gives 78.2,
+          its converter 32.4 and its tap dummy 26.1 uV.
+
+7.8 mi 10 % low after the ref_input cut
+---------------------------------------
+
+:Symptom: mi measured 121 mV peak to peak against 134 mV once the
+          ``ref_input`` tail copied Itune/8.
+:Cause:   A 1 um mirror diode into an 8 um copy came out low from the narrow
+          width.
+:Fix:     Both devices are built from 2 um units, which gives 127 mV. The
+          rest comes from the replica at L = 2.83 um, whose copies carry
+          about 5 % less current than the L = 2 um replica did.
+
+7.9 Detector slope 9 % low at 40 MHz
+------------------------------------
+
+:Symptom: With the preamps at half their current and twice their load, Km at
+          typ and 40 MHz fell from 0.881 to 0.803 V/rad.
+:Cause:   The preamp pole fell from about 57 to 24 MHz, so the port swing at
+          40 MHz fell from 417 to 288 mV and the quads no longer switched
+          fully.
+:Fix:     The multiplier's tails carry 11.5 uA. Km is now at least its old
+          value at 5, 20 and 40 MHz at typ and fast_cold, and about 15 %
+          higher at 5 and 20 MHz.
+
+7.10 Follower margin 71 degrees at a smaller output stage
+---------------------------------------------------------
+
+:Symptom: With its output stage at 20 uA, the follower's margin fell to
+          71 degrees at fast_cold.
+:Cause:   gm of the output stage fell, so the zero of Rz moved up.
+:Fix:     Rz is 8 kOhm. The margin is 91 to 102 degrees at the four corners
+          with an 18 uA output stage.
+
+7.11 Shorter loop runs moved the 5 MHz figures
+----------------------------------------------
+
+:Symptom: Rail runs at 5 MHz cut to 30 us moved tracking at slow_hot by up to
+          0.85 percentage points, and the delay ripple read 0.057 % against
+          0.036 %.
+:Cause:   The tracking window (17 to 21 us) came right after a lock of 16 to
+          18 us, and at slow_hot the loop still settles with a time constant
+          near 3.3 us, not the 1.6 us seen at typ.
+:Fix:     Runs from the trim stop at 11 us with the tracking window kept at 7
+          to 11 us, rail runs without the probe at 34 us, rail runs with the
+          probe at 41 us with the ripple read over 4 us, and start-up runs at
+          34 us. Every figure then reproduces the 20 and 45 us runs within
+          its resolution (0.004 percentage points of tracking, 0.07 us of
+          lock). The probe tone is now only in the rail runs at 5 MHz.
