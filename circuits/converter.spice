@@ -24,7 +24,7 @@ XMRt1   mr   mr   vdd  vdd  sg13_hv_pmos w=34u l=2.83u     $ half the core W/L a
 XMRt2   mr   mr   vdd  vdd  sg13_hv_pmos w=34u l=2.83u     $ same as XMRt1
 XMRb1   v2n  v2n  mr   mr   sg13_hv_pmos w=34u l=2.83u     $ same as XMRt1, well on source as the core M2
 XMRb2   v2n  v2n  mr   mr   sg13_hv_pmos w=34u l=2.83u     $ same as XMRt1
-XCd     v2n  vdd  cap_cmim w=26u l=26u                     $ 1 pF, keeps signal off V2, pole above 2.5 MHz
+XCd     v2n  vdd  cap_cmim w=18.4u l=18.4u                 $ 0.5 pF, V2 pole near 5 MHz with the replica at Itune
 
 * ------------------------------------------------------------------------------
 * Square-law V-to-I

@@ -798,3 +798,61 @@ says so. Commits are named where a figure belongs to an intermediate circuit.
           34 us. Every figure then reproduces the 20 and 45 us runs within
           its resolution (0.004 percentage points of tracking, 0.07 us of
           lock). The probe tone is now only in the rail runs at 5 MHz.
+
+7.12 Pair error of 1.3 % sigma at slow_cold from the headroom clamp
+-------------------------------------------------------------------
+
+:Symptom: In the clean-clone run on commit 547a6d0, ``pair_mismatch`` gave
+          1.26 and 1.34 % sigma at slow_cold (5 and 20 MHz), against 0.59 to
+          0.75 % at the other corners. The same samples led in both bands
+          (sample 2 at +2.30 and +2.46 %), and the tracking samples there
+          reached +2.71 %.
+:Cause:   A contribution table of the ``pair`` bench at slow_cold and 20 MHz
+          put the converters first (0.64 % each) and the bias block third
+          (0.33 %). The clamp follower XMcl, cut to 1/1 um for the replica
+          at half current, conducts at that lock point, so its 7 mV sigma of
+          Vt reached V2. Its replica XMRr1, XMRr2 and XMPr and the 5 uA
+          reference copies XM8 and XM9 followed. The section pair itself gave
+          0.45 % each side.
+:Fix:     The clamp, its replica and the reference copies and diodes keep
+          their W/L at four to sixteen times their area. The lock point at
+          slow_cold and 20 MHz moved from 1.415 to 1.347 V, so the clamp is
+          now off there, and the pair's sigma over the five samples fell to
+          0.31 %. The crossover at slow_hot and 20 MHz rose to 62 kHz, and
+          lock from the rails there takes 15.5 and 13.0 us. The master's tap
+          load was moved from 1.7 to 1.2 V in the same round, since at
+          slow_cold its PMOS cascode had only 0.3 V, but no run took that
+          change apart from the clamp's.
+
+7.13 Tap THD 1.04 % at slow_hot
+-------------------------------
+
+:Symptom: ``tap_thd`` read 1.04 % at slow_hot and 20 MHz in the same run.
+:Cause:   The current into si already carried 1.02 % THD there, so the tap
+          added only about 0.03 %. At slow_hot the section's own distortion
+          partly cancels the input's at so, so the 1 % point of so lay where
+          the input stage alone was at 1 %.
+:Fix:     The input pair's degeneration went from 5.8 to 11.6 kOhm (gm Rdeg
+          8.8). At 20 MHz the input current's THD at the ``dr`` amplitude is
+          0.77 to 0.97 % and the tap's 0.86 to 0.93 %. The larger resistor
+          also lowers the stage's noise at so for a given output current, so
+          the dynamic range at fast_cold and 20 MHz rose from 54.6 to
+          56.2 dB, at the cost of a larger input (2.4 V peak at slow_hot).
+
+7.14 Gain flatness 0.39 dB after the replica was halved
+-------------------------------------------------------
+
+:Symptom: In the clean-clone run on commit ac582fe, ``gain_flatness`` reached
+          0.392 dB at slow_hot and 20 MHz (sample 5), against 0.31 dB in the
+          run on commit cbd5b3d.
+:Cause:   The V2 replica now carries Itune instead of 2 Itune, so its node
+          has twice the impedance, and its 1 pF put the V2 pole near
+          2.5 MHz instead of above 5 MHz. In ``signoff sim`` runs of the
+          ``flat`` bench at slow_hot and 20 MHz with five samples, the worst
+          sample gave 0.392 dB with 1 pF, 0.443 dB with 2 pF and 0.312 dB
+          with 0.5 pF. The preamps at their former current and load gave
+          0.400 dB, so they were not the cause.
+:Fix:     The replica's capacitor is 0.5 pF, which restores the V2 pole of
+          the earlier design. The worst samples at 20 MHz are then 0.29 to
+          0.32 dB at typ, slow_cold and fast_cold. The loop margin at
+          fast_cold and 20 MHz moved from 66.9 to 67.5 degrees.
