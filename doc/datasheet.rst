@@ -302,7 +302,7 @@ budget, and the other blocks together 0.04 mA under theirs.
 
 Every figure below comes from the schematic, with estimated wire loads and the
 kit's junction areas, in the clean-clone run of the CI script on commit
-cbd5b3d (section 5.1). That run failed only on the rows listed in
+416ad50 (section 5.1). That run failed only on the rows listed in
 ``signoff/pending``. The core is not drawn yet, so no figure comes from an
 extracted layout, and the model does not exist yet. The table gives the worst
 value over the corners and mismatch samples that each row names.
@@ -318,58 +318,58 @@ value over the corners and mismatch samples that each row names.
      - Status
    * - tracking
      - within +-3 %
-     - +1.42 %
-     - fast_cold 5 MHz, sample 4 (-1.34 to +1.42 % over 40 samples)
+     - +1.54 %
+     - slow_hot 20 MHz, sample 1 (-1.48 to +1.54 % over 40 samples)
      - met
    * - lock_time
      - at most 40 us
-     - 18.4 us
-     - slow_hot 20 MHz from the low rail (4.7 to 18.0 us elsewhere)
+     - 15.5 us
+     - slow_hot 20 MHz from the low rail (5.4 to 15.2 us elsewhere)
      - met
    * - delay_ripple
      - at most 0.5 %
-     - 0.14 %
-     - fast_cold 5 MHz
+     - 0.065 %
+     - slow_hot 5 MHz
      - met
    * - gain_flatness
      - at most 0.4 dB
-     - 0.31 dB
-     - slow_cold 20 MHz, sample 3
+     - 0.32 dB
+     - typ 20 MHz, sample 5
      - met
    * - dynamic_range
      - at least 60 dB
-     - 56.2 dB
-     - fast_cold 20 MHz (57.9 to 60.1 dB at the other corners at 20 MHz, 62.1 to 66.4 dB at 5 MHz)
+     - 55.5 dB
+     - fast_cold 20 MHz (57.6 to 59.9 dB at the other corners at 20 MHz, 62.4 to 66.0 dB at 5 MHz)
      - missed
    * - loop_phase_margin
      - at least 60 deg
-     - 69.0 deg
-     - fast_cold 20 MHz, crossover 147 kHz (41 to 43 kHz at slow_hot)
+     - 67.5 deg
+     - fast_cold 20 MHz, crossover 156 kHz (51 to 61 kHz at slow_hot)
      - met
    * - follower_phase_margin
      - at least 60 deg
-     - 85.2 deg
-     - fast_cold (85.2 to 95.5 deg)
+     - 91.3 deg
+     - fast_cold (91.3 to 101.5 deg)
      - met
    * - power
      - at most 4 mW
-     - 5.38 mW
+     - 3.90 mW
      - typ 20 MHz
-     - missed
+     - met
    * - function_typ
      - within +-3 %
-     - +0.27 %
+     - -0.08 %
      - typ 20 MHz from the low rail
      - met
    * - function
      - within +-3 %
-     - +0.37 %
-     - slow_cold 5 MHz from the low rail (-0.13 to +0.37 % over the 16 points)
+     - -0.25 %
+     - fast_cold 20 MHz from the high rail (-0.25 to +0.08 % over the 16 points)
      - met
    * - startup
      - at most 40 us
-     - 19.6 us
-     - slow_hot 20 MHz (5.1 to 9.7 us at the other corners)
+     - 17.5 us
+     - slow_hot 20 MHz (5.6 to 9.5 us at the other corners)
      - met
    * - model_agreement
      - at most 1 pp
@@ -378,28 +378,38 @@ value over the corners and mismatch samples that each row names.
      - open
    * - lock_40mhz (stretch)
      - within +-3 %
-     - -4.23 %
+     - +0.39 %
      - typ 40 MHz
      - stretch
    * - pair_mismatch
      - sigma at most 0.92 %
-     - 0.86 %
-     - slow_cold and fast_cold 5 MHz (0.64 to 0.81 % at the other points)
+     - 0.49 %
+     - slow_hot 5 MHz (0.30 to 0.49 % at the other points)
      - met
    * - detector_zero
      - within +-0.3 %
-     - +0.046 %
-     - slow_hot 5 MHz
+     - +0.044 %
+     - typ 5 MHz
      - met
    * - dynamic_range_band3_bottom
      - at least 60 dB
-     - 53.4 dB
-     - fast_cold 13.1 MHz (55.2 to 57.2 dB at the other corners)
+     - 54.2 dB
+     - fast_cold 13.1 MHz (54.7 to 57.1 dB at the other corners)
      - missed
    * - tracking_harmonics
      - within +-3 %
-     - +0.33 %
-     - slow_cold 5 MHz, 3rd at 117 and 5th at 34 degrees (-0.18 to +0.33 % over the eight points)
+     - -0.27 %
+     - fast_cold 20 MHz, 3rd at 117 and 5th at 34 degrees (-0.27 to +0.06 % over the eight points)
+     - met
+   * - tap_gain
+     - within +-2 %
+     - -1.52 %
+     - fast_cold 20 MHz (-1.52 to -0.94 % over the eight points)
+     - met
+   * - tap_thd
+     - at most 1 %
+     - 0.92 %
+     - typ 20 MHz (0.39 to 0.92 % over the eight points)
      - met
 
 Rows marked as missed are open and listed, with their reasons, in
@@ -407,24 +417,114 @@ Rows marked as missed are open and listed, with their reasons, in
 3.0 V, 105 C), slow_cold (ss, 3.0 V, -20 C) and fast_cold (ff, 3.6 V, -20 C),
 with the passive corners of the same side.
 
-Against the run on commit 7dae7a3 (-0.96 to +1.26 %), the tracking samples
-spread from -1.34 to +1.42 %. The floor devices moved and four devices were
-added since then, so every mismatch draw changed (failure note 3.6), and the
-pair's own sigma fell from 0.89 to 0.86 %. Lock and start-up from the low
-rail at slow_hot took 18.4 and 19.6 us, against 34.5 and 24.4 us before the
-``acquisition`` block (failure note 6.12).
+The ``dr`` bench prints the peak signal at so and the noise beside each
+dynamic range, with the tap current's gain and THD and the input current's
+THD at the same amplitude. They are listed below for the same run.
 
-In the earlier clean-clone run on commit 47de8b9 the tracking samples lean positive, more so at 5 MHz (-0.04 to
-+2.61 %) than at 20 MHz (-0.83 to +1.33 %). At typ and 5 MHz the nominal
-+1.2 % was taken apart in design runs (failure note 6.9). About 0.65 % of it
-was a component at fref on so, locked to the reference, which vctrl's ripple
-at fref put there, about 0.3 % came from the different amplitudes at mi and
-si, and the rest was not traced. The preamps have since taken their
-reference from their own input, which removed the ripple at fref. The same
-bench then gave +0.28 % at typ and 5 MHz and +0.31 % at typ and 20 MHz
-(nominal, schematic, ``signoff sim``). In the run on 47de8b9, too, 18 of the 48
-locked-state runs started 0.2 V from lock (failure note 6.10), among them the
-slow_hot 5 MHz sample of +2.61 %.
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Point
+     - sig_in peak (mV)
+     - so peak (mV)
+     - noise (uV)
+     - DR (dB)
+     - tap gain (%)
+     - tap THD (%)
+   * - typ 5 MHz
+     - 1813
+     - 155
+     - 61.4
+     - 65.0
+     - -1.11
+     - 0.83
+   * - typ 20 MHz
+     - 1461
+     - 128
+     - 119
+     - 57.6
+     - -1.4
+     - 0.92
+   * - slow_hot 5 MHz
+     - 2250
+     - 167
+     - 67.4
+     - 64.9
+     - -1.18
+     - 0.39
+   * - slow_hot 20 MHz
+     - 2418
+     - 185
+     - 132
+     - 59.9
+     - -1.43
+     - 0.88
+   * - slow_cold 5 MHz
+     - 2090
+     - 154
+     - 55.0
+     - 66.0
+     - -0.94
+     - 0.92
+   * - slow_cold 20 MHz
+     - 1461
+     - 114
+     - 107
+     - 57.6
+     - -1.21
+     - 0.9
+   * - fast_cold 5 MHz
+     - 1096
+     - 108
+     - 58.1
+     - 62.4
+     - -1.13
+     - 0.75
+   * - fast_cold 20 MHz
+     - 949
+     - 93
+     - 110
+     - 55.5
+     - -1.52
+     - 0.85
+   * - typ 13.1 MHz
+     - 822
+     - 95
+     - 116
+     - 55.2
+     - -1.83
+     - 1.06
+   * - slow_hot 13.1 MHz
+     - 1270
+     - 131
+     - 130
+     - 57.1
+     - -1.76
+     - 0.98
+   * - slow_cold 13.1 MHz
+     - 764
+     - 80
+     - 103
+     - 54.7
+     - -1.59
+     - 0.93
+   * - fast_cold 13.1 MHz
+     - 616
+     - 74
+     - 103
+     - 54.2
+     - -1.85
+     - 0.97
+
+The tap rows are judged at 5 and 20 MHz. At 13.1 MHz, the bottom of band 3,
+the tap THD reads up to 1.06 % at typ, because the input current there
+carries 1.13 %. The noise targets of the plan (at most 97 uV at so) are met
+at 5 MHz only. At fast_cold and 20 MHz the slave section gives 78.5 uV,
+``sig_input`` 60.7 uV, the slave converter 37.6 uV and the tap dummy 26.2 uV
+(at typ 85.2, 65.4, 41.3 and 28.3 uV). The swing at 1 % THD (93 to 185 mV at
+20 MHz) stays below the plan's 155 mV at every corner but slow_hot, because
+the class-A input stage reaches 1 % first.
 
 5 Verification
 ==============
@@ -456,8 +556,10 @@ what they measure.
      - flatness_db
    * - dr
      - Input amplitude for 1 % THD at so, and .noise at so from 100 kHz to
-       fref with vctrl held hard
-     - dr_db
+       fref with vctrl held hard. At that amplitude the tap current at
+       sig_out is read against the current into si, the sum of the drain
+       currents of ``sig_input``'s four output copies
+     - dr_db, so_peak_mv, noise_uv, tap_gain_err_pct, tap_thd_pct
    * - loopgain
      - Detector slope by two short transients, integrator and V2 path by AC,
        ripple filter as the drawn 700 kHz pole
@@ -481,6 +583,10 @@ what they measure.
    * - bias_startup
      - Constant-gm core from a supply ramp
      - design run only
+   * - sig_input
+     - ``sig_input`` alone with its output held at the replica level,
+       THD of its output current at a given peak current
+     - design run only
 
 The tracking error is 100 (f90/fref - 1), where f90 = fref/tan(-phi/2) and phi
 is the phase of so against si at fref over the last 4 us of the run, or the
@@ -493,10 +599,10 @@ signals in ``tests/``.
 5.1 Runs
 --------
 
-The figures of section 4 come from one clean clone of commit cbd5b3d, on
-which the CI script ran the unit tests and the whole sign-off run on 8 cores.
-The CPU time of each row below is the sum of the wall times of its runs, each
-on one core, read from the run folders' file times.
+The figures of section 4 come from one clean clone of commit 416ad50, on
+which the CI script ran the unit tests and the whole sign-off run on 8 cores
+with an empty HOME. The CPU time of each row below is the sum of the wall
+times of its runs, each on one core, read from the run folders' file times.
 
 .. list-table::
    :header-rows: 1
@@ -508,51 +614,61 @@ on one core, read from the run folders' file times.
      - Longest run
    * - tracking
      - 40
-     - 231
-     - 9.7 min
+     - 21.3
+     - 0.9 min
    * - lock_time, function, delay_ripple, power, function_typ
      - 16
-     - 176
-     - 19.7 min
-   * - startup
-     - 4
-     - 62
-     - 19.0 min
-   * - dynamic_range, dynamic_range_band3_bottom
+     - 19.8
+     - 1.9 min
+   * - dynamic_range, dynamic_range_band3_bottom, tap_gain, tap_thd
      - 12
-     - 45
-     - 5.1 min
-   * - tracking_harmonics
-     - 8
-     - 44
-     - 8.5 min
+     - 8.0
+     - 0.8 min
    * - pair_mismatch
      - 40
-     - 30
-     - 0.9 min
-   * - loop_phase_margin
-     - 8
-     - 26
-     - 4.2 min
+     - 7.7
+     - 0.2 min
    * - gain_flatness
      - 40
-     - 23
+     - 6.4
+     - 0.2 min
+   * - startup
+     - 4
+     - 5.8
+     - 1.7 min
+   * - tracking_harmonics
+     - 8
+     - 4.1
      - 0.7 min
+   * - loop_phase_margin
+     - 8
+     - 3.7
+     - 0.5 min
    * - detector_zero
      - 12
-     - 12
-     - 1.8 min
+     - 2.3
+     - 0.3 min
    * - lock_40mhz
      - 1
-     - 12
-     - 11.7 min
+     - 1.1
+     - 1.1 min
+   * - follower_phase_margin
+     - 4
+     - 0.1
+     - 0.0 min
 
-The whole CI run took 90.0 minutes of wall time (661 core-minutes for the
-rows and 129 s for the planted fault), against an aim of 30 minutes. The loop
-runs dominate: the netlist grew from 199 to 291 MOS devices, and a 20 us
-locked run takes 4 to 10 minutes (failure note 6.4). The reference
-harmonics were not varied beyond the worst phases of the own row
-``tracking_harmonics``.
+The rows took 80 core-minutes, and the sign-off's spec check 10.3 minutes of
+wall time. The planted fault took 31 s and the whole CI script 11.3 minutes
+(5001 s of user time). The budget of the plan is 440 core-minutes and the aim
+30 minutes. Against the 661 core-minutes of the run on commit cbd5b3d, two
+changes count. The locked runs stop at 11 us, the rail runs at 34 us (41 us
+with the probe) and the start-up runs at 34 us, where they took 20, 45 and
+45 us (failure note 7.11). On this machine the old decks' runs took about a
+quarter to a sixth of the wall time that the cbd5b3d run recorded for them, so most of
+the drop is the machine's. From design runs of both decks on this machine,
+the shorter runs alone were estimated to bring 661 to about 494
+core-minutes. The reference harmonics were not varied beyond the worst
+phases of the own row ``tracking_harmonics``.
 
 5.2 Design runs outside CI
 --------------------------

@@ -211,11 +211,12 @@ in the table below. The figures are schematic.
      - 60 locked-state runs, 16 rail runs and 4 start-up runs take about
        41 minutes on 8 cores.
      - minor
-     - Locked-state rows start from the master's trim point and run 20 us;
-       rail and start-up runs stop at 45 us.
-     - The recorded time of the whole run in the datasheet: 90.0 minutes
-       for the whole CI run on commit cbd5b3d on 8 cores, with the CPU time
-       of each row. The aim is not met.
+     - Locked-state rows start from the master's trim point and run 11 us.
+       Rail runs stop at 34 us (41 us with the probe at 5 MHz) and start-up
+       runs at 34 us.
+     - The recorded time of the whole run in the datasheet: 11.3 minutes
+       for the whole CI script on commit 416ad50 on 8 cores, with the CPU
+       time of each row.
    * - R16
      - Slow_hot, 20 MHz, from the high rail. Kp falls by half on the clamp's
        knee and lock stretches to 24 to 30 us.
@@ -224,10 +225,86 @@ in the table below. The figures are schematic.
        triode, the core's own compression near the top and the clamp's
        early onset. A Kc four times larger was tried and not adopted,
        because f90 then sagged by up to 2.7 % near the high rail (failure
-       note 3.5). The crossover at slow_hot stays at 41 to 43 kHz. The slow
+       note 3.5). The crossover at slow_hot was 41 to 43 kHz, and is 51 and
+       61 kHz (5 and 20 MHz) since the detector slope rose by 15 % and the
+       clamp was redrawn (failure notes 7.9 and 7.12). The slow
        lock from the low rail had another cause, the prefilter's poles
        falling with the master, and the ``acquisition`` block mends it
        (failure note 6.12).
-     - Row ``lock_time`` at slow_hot, 20 MHz: 17.7 us from the high rail
-       and 18.4 us from the low rail, and at most 18.0 us at every other
-       point, in the clean-clone run on commit cbd5b3d.
+     - Row ``lock_time`` at slow_hot, 20 MHz: 13.2 us from the high rail
+       and 15.5 us from the low rail, and at most 15.2 us at every other
+       point, in the clean-clone run on commit 416ad50.
+
+5 Findings on revision 4
+========================
+
+Revision 4 of the plan, on power, dynamic range, the tap output and CI time,
+was read the same way before its circuits were changed. The findings and the
+run or row that covers each are listed in the table below. The figures are
+schematic, from the clean-clone run on commit 416ad50 unless another run is
+named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R17
+     - Fast_cold, 20 MHz. The row's figure is rms over rms, so the plan's
+       targets gave 58 dB, not 61, and a converter replica at half current
+       raises its noise by up to 1.4 times.
+     - serious
+     - Targets of at least 155 mV peak at so and at most 97 uV of noise.
+       The follower's noise is filtered on the slave's side of vtune
+       (26 kOhm and 10 pF, failure note 7.3). The class-AB input stage that
+       the targets need was tried twice and not adopted (failure notes 7.4
+       to 7.6), so the targets are not met: 93 mV and 110 uV at fast_cold
+       and 20 MHz, with the slave converter at 37.6 uV.
+     - Row ``dynamic_range`` at 5 and 20 MHz at every corner, with so_peak_mv
+       and noise_uv printed beside dr_db: 55.5 dB worst, missed and listed.
+   * - R18
+     - Typ, 20 MHz. The budget's rows added to 1.145 mA and left out the tap
+       and floor bias and the difference to the loop bench, 4.09 mW without
+       the band-3 trim.
+     - serious
+     - Table corrected to 1.127 mA. Every block but ``sig_input`` meets its
+       line. ``sig_input`` stayed class A at 0.198 mA, so the references to
+       the converters and the follower were cut to 5 uA as well (failure
+       note 7.7).
+     - Row ``power``: 3.90 mW, met. Supply current by block in the
+       datasheet, section 3.6, from a scratch copy of the ``loop`` run on
+       the same commit: 1.187 mA.
+   * - R19
+     - Fast_cold, 20 MHz, band 3. A 10 % trim costs 1.4 dB of dynamic range,
+       and the nodes in, out, mo and so rise to 0.33 C, which can raise the
+       gain flatness toward 0.4 dB.
+     - minor
+     - Band-3 capacitance 5 % smaller, with the core PMOS and the tap
+       dummies' gates at 95 % of their area and the same W/L, and band 2
+       kept. The flatness still rose to 0.39 dB, because the halved replica
+       had also halved the V2 pole. The replica's capacitor went to 0.5 pF
+       (failure note 7.14).
+     - Rows ``gain_flatness`` (0.32 dB worst, at typ 20 MHz) and
+       ``dynamic_range`` at 20 MHz (55.5 to 59.9 dB).
+   * - R20
+     - Typ, 20 MHz, seed 1. A separate block deck draws other mismatch than
+       the loop under the same seed, so the model would be compared with
+       another circuit.
+     - serious
+     - The model's command bench takes every parameter in the loop's own
+       netlist and run, with no device added ahead of the circuit.
+     - Row ``model_agreement``: not yet run, as the model is not built.
+   * - R21
+     - The plan's cuts leave 518 core-minutes, at least 65 minutes on
+       8 cores, before the model is added.
+     - serious
+     - Locked runs of 11 us, rail runs of 34 us (41 us with the probe at
+       5 MHz) and start-up runs of 34 us, each length the shortest that
+       reproduced the longer runs' figures (failure note 7.11). The trim
+       search stops once converged. The model's fault is not built yet.
+     - The per-row CPU table of the datasheet, section 5.1: 80 core-minutes
+       for the rows and 11.3 minutes for the whole CI script on 8 cores.

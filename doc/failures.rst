@@ -855,4 +855,7 @@ says so. Commits are named where a figure belongs to an intermediate circuit.
 :Fix:     The replica's capacitor is 0.5 pF, which restores the V2 pole of
           the earlier design. The worst samples at 20 MHz are then 0.29 to
           0.32 dB at typ, slow_cold and fast_cold. The loop margin at
-          fast_cold and 20 MHz moved from 66.9 to 67.5 degrees.
+          fast_cold and 20 MHz moved from 66.9 to 67.5 degrees. The V2 node
+          now filters the replica's noise less, and the dynamic range at
+          fast_cold and 20 MHz fell from 56.2 to 55.5 dB (noise 108.4 to
+          110.4 uV, and one step lower in the amplitude search).

@@ -20,29 +20,31 @@ While vtune is below the converter's threshold, a small `acquisition` block rais
 
 ## Results
 
-All figures below come from the schematic (estimated wire loads, kit junction areas). They come from the clean-clone run of `.ci/run` on commit cbd5b3d, whose sign-off part ran every row's runs (schematic, fixed-seed mismatch samples) in 90.0 minutes on 8 cores and failed only on the rows listed in `signoff/pending`. No figure comes from an extracted layout yet, and the model is not built yet.
+All figures below come from the schematic (estimated wire loads, kit junction areas). They come from the clean-clone run of `.ci/run` on commit 416ad50, whose sign-off part ran every row's runs (schematic, fixed-seed mismatch samples) in 10.3 minutes on 8 cores (80 core-minutes, the whole script 11.3 minutes) and failed only on the rows listed in `signoff/pending`. No figure comes from an extracted layout yet, and the model is not built yet.
 
 | Row | Limit | Worst | Where | Status |
 |-----|-------|-------|-------|--------|
-| tracking | within +-3 % | +1.42 % | fast_cold 5 MHz, sample 4 (-1.34 to +1.42 % over the 40 samples) | met on the schematic |
-| lock_time | at most 40 us | 18.4 us | slow_hot 20 MHz from the low rail (4.7 to 18.0 us elsewhere) | met |
-| delay_ripple | at most 0.5 % | 0.14 % | fast_cold 5 MHz | met |
-| gain_flatness | at most 0.4 dB | 0.31 dB | slow_cold 20 MHz, sample 3 | met |
-| dynamic_range | at least 60 dB | 56.2 dB | fast_cold 20 MHz (57.9 to 60.1 dB at the other corners) | missed |
-| loop_phase_margin | at least 60 deg | 69.0 deg | fast_cold 20 MHz, crossover 147 kHz (41 to 43 kHz at slow_hot) | met |
-| follower_phase_margin | at least 60 deg | 85.2 deg | fast_cold | met |
-| power | at most 4 mW | 5.38 mW | typ 20 MHz | missed |
-| function_typ | within +-3 % | +0.27 % | typ 20 MHz from the low rail | met |
-| function | within +-3 % | +0.37 % | slow_cold 5 MHz from the low rail (-0.13 to +0.37 %) | met |
-| startup | at most 40 us | 19.6 us | slow_hot 20 MHz (5.1 to 9.7 us at the other corners) | met |
+| tracking | within +-3 % | +1.54 % | slow_hot 20 MHz, sample 1 (-1.48 to +1.54 % over the 40 samples) | met on the schematic |
+| lock_time | at most 40 us | 15.5 us | slow_hot 20 MHz from the low rail (5.4 to 15.2 us elsewhere) | met |
+| delay_ripple | at most 0.5 % | 0.065 % | slow_hot 5 MHz | met |
+| gain_flatness | at most 0.4 dB | 0.32 dB | typ 20 MHz, sample 5 | met |
+| dynamic_range | at least 60 dB | 55.5 dB | fast_cold 20 MHz, 93 mV peak at so over 110 uV (57.6 to 59.9 dB at the other corners at 20 MHz, 62.4 to 66.0 dB at 5 MHz) | missed |
+| loop_phase_margin | at least 60 deg | 67.5 deg | fast_cold 20 MHz, crossover 156 kHz (51 to 61 kHz at slow_hot) | met |
+| follower_phase_margin | at least 60 deg | 91.3 deg | fast_cold (91.3 to 101.5 deg) | met |
+| power | at most 4 mW | 3.90 mW | typ 20 MHz | met |
+| function_typ | within +-3 % | -0.08 % | typ 20 MHz from the low rail | met |
+| function | within +-3 % | -0.25 % | fast_cold 20 MHz from the high rail (-0.25 to +0.08 % over the 16 points) | met |
+| startup | at most 40 us | 17.5 us | slow_hot 20 MHz (5.6 to 9.5 us at the other corners) | met |
 | model_agreement | at most 1 pp | not measured | model not built | open |
-| lock_40mhz (stretch) | within +-3 % | -4.23 % | typ 40 MHz | stretch, gates nothing |
-| pair_mismatch (own) | sigma at most 0.92 % | 0.86 % | slow_cold and fast_cold 5 MHz (0.64 to 0.81 % at the other points) | met |
-| detector_zero (own) | within +-0.3 % | +0.046 % | slow_hot 5 MHz | met |
-| dynamic_range_band3_bottom (own) | at least 60 dB | 53.4 dB | fast_cold 13.1 MHz | missed |
-| tracking_harmonics (own) | within +-3 % | +0.33 % | slow_cold 5 MHz, 3rd at 117 and 5th at 34 degrees (-0.18 to +0.33 %) | met |
+| lock_40mhz (stretch) | within +-3 % | +0.39 % | typ 40 MHz | stretch, gates nothing |
+| pair_mismatch (own) | sigma at most 0.92 % | 0.49 % | slow_hot 5 MHz (0.30 to 0.49 % at the eight points) | met |
+| detector_zero (own) | within +-0.3 % | +0.044 % | typ 5 MHz | met |
+| dynamic_range_band3_bottom (own) | at least 60 dB | 54.2 dB | fast_cold 13.1 MHz (54.7 to 57.1 dB at the other corners) | missed |
+| tracking_harmonics (own) | within +-3 % | -0.27 % | fast_cold 20 MHz, 3rd at 117 and 5th at 34 degrees (-0.27 to +0.06 %) | met |
+| tap_gain (own) | within +-2 % | -1.52 % | fast_cold 20 MHz (-1.52 to -0.94 % at the eight points) | met |
+| tap_thd (own) | at most 1 % | 0.92 % | typ 20 MHz (0.39 to 0.92 % at the eight points) | met |
 
-Against the run on commit 7dae7a3, lock from the low rail at slow_hot fell from 34.5 to 18.4 us. Below the converter's threshold the prefilter's poles had followed the master down to its floor, so mi fell to about 12 mV and the quads stopped switching. The new `acquisition` block lifts the prefilter until the converter conducts (failure note 6.12). Both converters' floors now share one gate line, which took the converter's share of the pair's tracking error from about 0.47 to 0.19 % sigma at fast_cold and 5 MHz (failure note 3.7, `doc/contributions.rst`). Those changes moved every mismatch draw, so the tracking samples are new draws: they spread from -1.34 to +1.42 %, against -0.96 to +1.26 % before. The 40 tracking runs and the 16 runs from the rails still take most of the CI time, which is three times its 30-minute aim.
+Against the run on commit cbd5b3d, power fell from 5.38 to 3.90 mW. The converters carry their V2 replica at half current, the preamps run at half current into twice the load, the references to the converters and the follower are 5 uA, the band-3 capacitor and the core's PMOS area are 5 % smaller, and the class-A input stage lost two thirds of its level-shift current. The tap current now follows the current into si within 1.5 % with 0.4 to 0.9 % THD, where it was 8 % low with 3.7 % THD. The dynamic range is still missed: the class-A input stage reaches 1 % THD first, and two class-AB versions were built and not adopted (`doc/failures.rst`, section 7). The loop and start-up runs are shorter, and the whole CI script took 11.3 minutes.
 
 ## Commands
 
@@ -63,6 +65,7 @@ Design runs outside CI, each writing its result into `doc/`:
 | `make tables` | Mismatch contribution tables of the section pair and the detector at fast_cold 5 MHz and typ 20 MHz (`tools/contribution.py`) |
 | `make crossings` | Each block's shortest bench at the crossings of the corner ranges (`tools/crossing.py`) |
 | `make -k step` | A 1 % step of fref in the locked loop, beside the `loopgain` bench |
+| `make plots` | The lock transients of the datasheet, from the loop runs of the last whole sign-off run |
 
 ## Required tools
 
