@@ -59,12 +59,15 @@ TABLES       := build/tables
 CONTRIBUTION := $(PYTHON) tools/contribution.py --jobs 2
 
 tables: doc/contributions/pair_fast_cold_5mhz.txt doc/contributions/pair_typ_20mhz.txt \
+        doc/contributions/pair_slow_cold_20mhz.txt \
         doc/contributions/detector_fast_cold_5mhz.txt doc/contributions/detector_typ_20mhz.txt
 
 doc/contributions/%_fast_cold_5mhz.txt: TCORNER := fast_cold
 doc/contributions/%_fast_cold_5mhz.txt: TFREF   := 5e6
 doc/contributions/%_typ_20mhz.txt:      TCORNER := typ
 doc/contributions/%_typ_20mhz.txt:      TFREF   := 20e6
+doc/contributions/%_slow_cold_20mhz.txt: TCORNER := slow_cold
+doc/contributions/%_slow_cold_20mhz.txt: TFREF   := 20e6
 
 doc/contributions/pair_%.txt:
 	@mkdir -p doc/contributions

@@ -17,9 +17,9 @@ term and the mismatch of rppd and cap_cmim are not in the tables.
 
 The tables are written by ``make tables`` (``tools/contribution.py``), from
 nominal schematic runs of the ``pair`` and ``multiplier`` benches, and are
-committed as generated. They must be made again after every resizing. The four
+committed as generated. They must be made again after every resizing. The five
 tables below were made by ``make -B tables`` on the circuits of commit
-f9bc025. The section tables list master and slave devices apart, so their
+416ad50. The section tables list master and slave devices apart, so their
 total is the pair's own sigma. They take in the prefilter, sig_input and the
 bias block besides the section pair, because the bias block's copies feed
 each converter's reference.
@@ -43,6 +43,17 @@ fast_cold.
 ---------------
 
 .. include:: contributions/pair_typ_20mhz.txt
+   :literal:
+
+2.3 Slow_cold, 20 MHz
+---------------------
+
+This table was added when the clean-clone run on commit 547a6d0 gave 1.3 %
+sigma at slow_cold, where the headroom clamp then conducted at the lock
+point (failure note 7.12). On that circuit it gave 1.15 % in all, with the
+converters at 0.64 % each and the bias block at 0.33 %.
+
+.. include:: contributions/pair_slow_cold_20mhz.txt
    :literal:
 
 3 Detector
@@ -69,12 +80,10 @@ cap_cmim and is not in these tables.
 4 Summary
 =========
 
-The sums are compared with the plan's lines in the table below. The pair's
-sample sigma comes from five fixed-seed samples of the ``pair`` bench at
-fast_cold and 5 MHz, run by ``signoff sim`` on the same circuits. The
-clean-clone run on commit cbd5b3d, which adds only the ``acquisition`` block
-outside the pair, gave the same 0.86 %. A sigma from
-five samples is itself uncertain by about a third.
+The sums are compared with the plan's lines in the table below. The samples
+column gives the pair's sigma over the five fixed-seed samples of the
+clean-clone run on commit 416ad50, at the same point. A sigma from five
+samples is itself uncertain by about a third.
 
 .. list-table::
    :header-rows: 1
@@ -85,7 +94,7 @@ five samples is itself uncertain by about a third.
      - Line, % sigma
      - Samples
    * - Core, pair, fast_cold 5 MHz
-     - 0.83
+     - 0.85
      - 0.9
      -
    * - Converter and V2 replica, pair, fast_cold 5 MHz
@@ -93,37 +102,43 @@ five samples is itself uncertain by about a third.
      - 0.2
      -
    * - Whole pair, fast_cold 5 MHz
-     - 0.85
+     - 0.87
      -
-     - 0.86 %
+     - 0.38 %
    * - Core, pair, typ 20 MHz
-     - 0.54
+     - 0.59
      - 0.9
      -
    * - Converter and V2 replica, pair, typ 20 MHz
-     - 0.16
+     - 0.17
      - 0.2
      -
    * - Whole pair, typ 20 MHz
-     - 0.57
+     - 0.62
      -
+     - 0.42 %
+   * - Whole pair, slow_cold 20 MHz
+     - 0.69
      -
+     - 0.33 %
    * - Detector, fast_cold 5 MHz
-     - 0.26
+     - 0.24
      - 0.4
-     - nominal zero 0.044 %
+     - nominal zero 0.038 %
    * - Detector, typ 20 MHz
-     - 0.29
+     - 0.35
      - 0.4
-     - nominal zero 0.033 %
+     - nominal zero 0.029 %
 
-The core's term sits just inside its line at fast_cold, so these tables do
-not yet call for per-chip band calibration. The largest single shares in the
-core are the NMOS mirrors XMN2a, XMN3a and XMNdb (0.25 % each at fast_cold)
-and XM2b (0.21 %). The converter's term is now inside its line. Until commit
-f9bc025 each converter made its floor from its own reference, and the floor
-devices with the bias block's two reference copies took about 0.47 % at
-fast_cold and 5 MHz (failure note 3.7). The floor devices now share one gate
-line, and the largest converter shares are Mc and the V2 replica (0.06 % a
-device). In the detector the eight upper quad devices of the multiplier
-share about 0.26 % at typ and 20 MHz, and the integrator 0.10 %.
+The core's term sits just inside its line at fast_cold, where the core's PMOS
+at 95 % of their area raised it from 0.83 to 0.85 %. The largest single
+shares in the core are still the NMOS mirrors XMN2a, XMN3a and XMNdb (0.25 to
+0.26 % each at fast_cold) and XM2b (0.22 %). The converter's term stays
+inside its line with the replica at half current, because the replica kept
+its area, and its largest shares are Mc and the four replica devices
+(0.057 % a device). At slow_cold the clamp, its replica and the reference
+copies no longer lead, since they were redrawn at four to sixteen times their
+area (failure note 7.12). In the detector the preamps' tail mirrors XMN_ib
+now take 0.12 % each at typ and 20 MHz, because each preamp's tail is four
+times its 5.5 uA reference, and the eight upper quad devices of the
+multiplier share about 0.28 %.

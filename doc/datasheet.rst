@@ -674,14 +674,12 @@ phases of the own row ``tracking_harmonics``.
 --------------------------
 
 The crossings of the corner ranges, the contribution tables and the step
-check of the loop are make targets. The crossings were run once on the
-schematic of commit c377d28, before the preamps took their reference from
-their own input (commit 7dae7a3), and have not been run again. The tables and
-the step check were run again on the schematic of commit f9bc025. The
-crossings rerun each block's shortest bench with the kit's corner libraries,
-temperature and supply exchanged by ``tools/crossing.py``.
-Their figures are kept in ``doc/results/crossings.txt`` and summarised in the
-table below.
+check of the loop are make targets. The crossings and the tables were run
+again on the schematic of commit 416ad50, because nearly every block changed
+in this revision. The crossings rerun each block's shortest bench with the
+kit's corner libraries, temperature and supply exchanged by
+``tools/crossing.py``. Their figures are kept in ``doc/results/crossings.txt``
+and summarised in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -690,17 +688,17 @@ table below.
    * - Bench
      - Figures at the four crossings
    * - pair (5 MHz)
-     - pair_err_pct 0.051 to 0.064 % (nominal)
+     - pair_err_pct -0.022 to -0.019 % (nominal)
    * - multiplier
-     - zero_err_pct 0.029 to 0.047 %, Km 0.81 to 0.99 V/rad, ports switched
-       at 484 to 487 mV
+     - zero_err_pct 0.026 to 0.041 %, Km 0.93 to 1.13 V/rad, ports switched
+       at 437 to 479 mV
    * - integrator
-     - gm 6.2 to 6.9 uS, fu 97 to 108 kHz, offset 0.26 to 0.49 mV, DC gain
+     - gm 6.5 to 7.4 uS, fu 97 to 108 kHz, offset 0.26 to 0.49 mV, DC gain
        67 to 71 dB
    * - follower
-     - phase margin 80.6 to 96.1 degrees, gain margin 15.9 to 22.8 dB
+     - phase margin 83.6 to 102.1 degrees, gain margin 15.4 to 23.5 dB
    * - refpath
-     - mi 69 to 77 mV at 20 MHz, 3rd at -47.8 to -51.2 dBc at mi
+     - mi 60 to 69 mV at 20 MHz, 3rd at -47.6 dBc or lower at mi
    * - bias_startup
      - core at 90 % of its current 5.5 to 6.4 us after the start of a
        10 us supply ramp, 8.9 to 15.7 uA
@@ -711,7 +709,8 @@ fast_mos_slow_passives (ff, wcs, -20 C, 3.6 V). Every block works at each of
 them, so no row was added.
 
 The step check (``make -k step``) steps fref by 1 % in the locked loop at
-typ and 20 MHz. vctrl rose by 10.2 mV with a 10 to 90 % time of 2.1 us and an
+typ and 20 MHz. It was last run on commit f9bc025 and not again in this
+revision, so its figures belong to that circuit. vctrl rose by 10.2 mV with a 10 to 90 % time of 2.1 us and an
 overshoot of 0.26 % (averaged over one fref period, 0.97 % with the ripple).
 The ``loopgain`` bench gives 112 kHz and 73.0 degrees there. A loop of that
 crossover and margin would rise in about 3.1 us and overshoot by about 0.1 %,
@@ -724,8 +723,8 @@ tables are in the contribution document.
 ---------
 
 The lock transients at typ below were drawn by ``make plots`` from the loop
-runs of the first circuit's whole sign-off run (schematic, commit cbecd93).
-They have not been redrawn for the present circuit.
+runs of the clean-clone sign-off run on commit 416ad50 (schematic), with
+``RUNS`` set to that clone's run folder.
 
 .. image:: plots/lock_typ.png
 

@@ -62,7 +62,7 @@ Design runs outside CI, each writing its result into `doc/`:
 
 | Target | What it runs |
 |--------|--------------|
-| `make tables` | Mismatch contribution tables of the section pair and the detector at fast_cold 5 MHz and typ 20 MHz (`tools/contribution.py`) |
+| `make tables` | Mismatch contribution tables of the section pair and the detector at fast_cold 5 MHz and typ 20 MHz, and of the pair at slow_cold 20 MHz (`tools/contribution.py`) |
 | `make crossings` | Each block's shortest bench at the crossings of the corner ranges (`tools/crossing.py`) |
 | `make -k step` | A 1 % step of fref in the locked loop, beside the `loopgain` bench |
 | `make plots` | The lock transients of the datasheet, from the loop runs of the last whole sign-off run |
