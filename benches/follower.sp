@@ -11,7 +11,7 @@
 * ------------------------------------------------------------------------------
 
 Vdd     vdd   0     {vdd}
-Iib     ib    0     5u 
+Iib     ib    0     5u
 Rib     ib    0     10meg
 Vin     inp   0     1.5
 
@@ -36,8 +36,8 @@ Vb1     band1 0     {vdd}
 Vb0     band0 0     0
 Vsum    sum   0     1.2
 Rsum    sig_out sum 50
-Iibm    ibm   0     5u 
-Iibs    ibs   0     5u 
+Iibm    ibm   0     5u
+Iibs    ibs   0     5u
 Iibpsi  vdd   ibpsi 5.5u                               $ the replica preamps take their current in
 Iibpso  vdd   ibpso 5.5u
 XCl     out   0     cap_cmim w=25.8u l=25.8u                 $ 1 pF, eight further slaves and wiring

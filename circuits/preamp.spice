@@ -31,7 +31,7 @@ XM_rf    outp   rf     tail   vss    sg13_hv_nmos w=20u   l=0.5u $ same as XM_in
 * The loads are twice the resistance at half the tail, which keeps the gain
 * and the Miller capacitance on the section node, and moves the port pole
 * from 40 to about 20 MHz.
-XR_ln    vdd    outn   vss    rppd         w=2u    l=416u  $ 54 kOhm, gain about 7 near weak inversion
+XR_ln    vdd    outn   vss    rppd         w=2u    l=416u  $ 54 kOhm, gain about 6 near weak inversion
 XR_lp    vdd    outp   vss    rppd         w=2u    l=416u  $ same as XR_ln
 
 * ------------------------------------------------------------------------------

@@ -189,7 +189,8 @@ transconductance follows 1/R of the section. ``prefilter`` then passes its
 current through two copies of the section's low-pass half on the V2 copy,
 with their own band capacitors, so that the reference's 3rd and 5th harmonics
 fall against the fundamental by about five and thirteen at every tuning
-point. mi carries about 63 mV peak at lock at typ and 20 MHz.
+point. mi carries about 63 mV peak at typ and 20 MHz, in the block-current
+run of section 3.6.
 
 Each of mi and mo feeds one preamp stage (a 20/0.5 NMOS pair of about 22 uA
 with 54 kOhm rppd loads, gain about 6) that is DC-coupled against its own
@@ -197,8 +198,8 @@ input's level, taken through a 200 kOhm, 2 pF low-pass (400 kHz). The
 replica level ``mid`` sat 10 to 15 mV off the section nodes, which skewed
 the quads' duty cycle and put fref on vctrl (failure note 6.9). The preamps
 drive two Gilbert cells with x and y interchanged. Both pairs of both cells
-switch hard, so the detector slope Km is (4/pi) I R, about 1.03 V/rad at typ
-and 20 MHz. The multiplier's tails carry 11.5 uA, because the preamp pole
+switch hard, so the detector slope Km is (4/pi) I R, 1.03 V/rad at typ and
+20 MHz in the ``multiplier`` run of the clean-clone run on commit 416ad50. The multiplier's tails carry 11.5 uA, because the preamp pole
 near 24 MHz would otherwise leave the quads short of full switching at
 40 MHz (failure note 7.9). The upper pairs are DC-coupled to the preamps and
 the lower pairs AC-coupled at 230 kHz. The rppd loads, a 1 pF capacitor and

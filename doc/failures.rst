@@ -847,7 +847,8 @@ says so. Commits are named where a figure belongs to an intermediate circuit.
           run on commit cbd5b3d.
 :Cause:   The V2 replica now carries Itune instead of 2 Itune, so its node
           has twice the impedance, and its 1 pF put the V2 pole near
-          2.5 MHz instead of above 5 MHz. In ``signoff sim`` runs of the
+          2.5 MHz instead of above 5 MHz (an estimate from the replica's
+          gm, not a measured pole). In ``signoff sim`` runs of the
           ``flat`` bench at slow_hot and 20 MHz with five samples, the worst
           sample gave 0.392 dB with 1 pF, 0.443 dB with 2 pF and 0.312 dB
           with 0.5 pF. The preamps at their former current and load gave
