@@ -176,7 +176,7 @@ Before the band-3 trim, Itune at the gated points was 20.4 and 22.7 uA at
 fast_cold (5 and 20 MHz), 31 and 32 uA at typ and about 52 uA at slow_hot,
 the core overdrive 0.20 V at fast_cold and 0.41 V at slow_hot, and the
 mirrors' overdrive at least 0.39 V. At typ and 20 MHz the master section now
-draws 0.235 mA in seven branches, so Itune is about 33.5 uA (section 3.6).
+draws 0.232 mA in seven branches, so Itune is about 33 uA (section 3.6).
 The other points at 20 MHz move by the same ratio and were not measured
 again.
 
@@ -199,9 +199,10 @@ replica level ``mid`` sat 10 to 15 mV off the section nodes, which skewed
 the quads' duty cycle and put fref on vctrl (failure note 6.9). The preamps
 drive two Gilbert cells with x and y interchanged. Both pairs of both cells
 switch hard, so the detector slope Km is (4/pi) I R, 1.03 V/rad at typ and
-20 MHz in the ``multiplier`` run of the clean-clone run on commit 416ad50. The multiplier's tails carry 11.5 uA, because the preamp pole
-near 24 MHz would otherwise leave the quads short of full switching at
-40 MHz (failure note 7.9). The upper pairs are DC-coupled to the preamps and
+20 MHz in the ``multiplier`` run of the clean-clone run on commit 416ad50.
+The multiplier's tails carry 11.5 uA, because the preamp pole near 24 MHz
+would otherwise leave the quads short of full switching at 40 MHz (failure
+note 7.9). The upper pairs are DC-coupled to the preamps and
 the lower pairs AC-coupled at 230 kHz. The rppd loads, a 1 pF capacitor and
 the integrator input set the ripple pole near 700 kHz. The preamps and the
 integrator take their currents from a constant-gm core with a start-up
@@ -233,7 +234,7 @@ The tap current of the slave leaves at sig_out. Its PMOS copy and NMOS mirror
 are cascoded on two lines of their own, made in each converter at the levels
 of V2 and vcn, so the tap copies sit at the Vds of the section's other copies
 and the tap swing reaches neither V2 nor vcn. The master's tap drains into a
-class-AB follower pair near 1.7 V, which keeps its cascodes saturated over
+class-AB follower pair near 1.2 V, which keeps its cascodes saturated over
 the mi current's whole swing (failure note 7.2). The ``dr`` bench reads the
 tap current against the current into si at the amplitude where so reaches
 1 % THD (rows ``tap_gain`` and ``tap_thd``). About 1.2 % of the current into
@@ -245,8 +246,8 @@ preamp on mi, so the tap gain reads about 1.5 % low (failure note 7.1).
 
 The table gives the supply current of each block at typ, 3.3 V and 20 MHz,
 with vctrl held at the master's trim point and the reference and signal
-running. It comes from a scratch copy of the ``loop`` bench's run on commit
-ac582fe (schematic), with each block on its own zero-volt source and the
+running. It comes from a scratch copy of the ``loop`` bench's run on the
+circuit of commit 416ad50 (schematic), with each block on its own zero-volt source and the
 current averaged from 2 to 3 us. The copy is not part of the project. The
 budget column is that of the plan's revision 4.
 
@@ -258,25 +259,25 @@ budget column is that of the plan's revision 4.
      - Current (mA)
      - Budget (mA)
    * - two all-pass sections
-     - 0.466
+     - 0.459
      - 0.46
    * - two tap dummies
      - 0.065
      - 0.065
    * - two converters (each 54 uA, its replica 28 uA)
-     - 0.108
+     - 0.107
      - 0.12
    * - two preamps and the slave's two replicas
      - 0.089
      - 0.09
    * - ``sig_input``
-     - 0.198
+     - 0.196
      - 0.10
    * - ``prefilter``
-     - 0.063
+     - 0.062
      - 0.065
    * - ``ref_input``
-     - 0.039
+     - 0.038
      - 0.045
    * - ``bias``
      - 0.044
@@ -288,14 +289,14 @@ budget column is that of the plan's revision 4.
      - 0.034
      - 0.04
    * - master's tap load, floor bias and ``acquisition``
-     - 0.017
+     - 0.016
      - 0.012
    * - total
-     - 1.187
+     - 1.174
      - 1.127
 
-The ``loop`` bench reads 3.94 mW over its tracking window at the same point,
-against the 3.92 mW of the table's total. ``sig_input`` is 0.10 mA over its
+The ``loop`` bench reads 3.90 mW over its tracking window at the same point,
+against the 3.87 mW of the table's total. ``sig_input`` is 0.10 mA over its
 budget, and the other blocks together 0.04 mA under theirs.
 
 4 Characteristics

@@ -271,13 +271,14 @@ named.
        and floor bias and the difference to the loop bench, 4.09 mW without
        the band-3 trim.
      - serious
-     - Table corrected to 1.127 mA. Every block but ``sig_input`` meets its
-       line. ``sig_input`` stayed class A at 0.198 mA, so the references to
-       the converters and the follower were cut to 5 uA as well (failure
-       note 7.7).
+     - Table corrected to 1.127 mA. Every block meets its line but
+       ``sig_input``, which stayed class A at 0.196 mA, and the master's new
+       tap load (16 against 12 uA with the floor bias). The references to the
+       converters and the follower were cut to 5 uA as well (failure note
+       7.7).
      - Row ``power``: 3.90 mW, met. Supply current by block in the
-       datasheet, section 3.6, from a scratch copy of the ``loop`` run on
-       the same commit: 1.187 mA.
+       datasheet, section 3.6, from a scratch copy of a ``loop`` run on the
+       same circuit: 1.174 mA.
    * - R19
      - Fast_cold, 20 MHz, band 3. A 10 % trim costs 1.4 dB of dynamic range,
        and the nodes in, out, mo and so rise to 0.33 C, which can raise the
