@@ -247,8 +247,8 @@ preamp on mi, so the tap gain reads about 1.5 % low (failure note 7.1).
 The table gives the supply current of each block at typ, 3.3 V and 20 MHz,
 with vctrl held at the master's trim point and the reference and signal
 running. It comes from a scratch copy of the ``loop`` bench's run on the
-circuit of commit 416ad50 (schematic), with each block on its own zero-volt source and the
-current averaged from 2 to 3 us. The copy is not part of the project. The
+circuit of commit 416ad50 (schematic), with each block on its own zero-volt
+source and the current averaged from 2 to 3 us. The copy is not part of the project. The
 budget column is that of the plan's revision 4.
 
 .. list-table::
@@ -297,7 +297,7 @@ budget column is that of the plan's revision 4.
 
 The ``loop`` bench reads 3.90 mW over its tracking window at the same point,
 against the 3.87 mW of the table's total. ``sig_input`` is 0.10 mA over its
-budget, and the other blocks together 0.04 mA under theirs.
+budget, and the other blocks together 0.05 mA under theirs.
 
 4 Characteristics
 =================
