@@ -73,40 +73,10 @@ repeat 5
   linearize
   let w = 2*pi*const.ftone*time
   let y = v(xdut.so) - mean(v(xdut.so))
-  let h1 = 2*sqrt(mean(y*cos(w))^2 + mean(y*sin(w))^2)
-  let hsum = 0
-  let n = 2
-  while n < 8
-    let hsum = hsum + 4*(mean(y*cos(n*w))^2 + mean(y*sin(n*w))^2)
-    let n = n + 1
-  end
-  let thd = sqrt(hsum)/h1
-
-  * tap current out of sig_out against the current into si
   let iin = @n.xdut.xsig.xmpo1.nsg13_hv_pmos[ids] + @n.xdut.xsig.xmpo2.nsg13_hv_pmos[ids] + @n.xdut.xsig.xmpo3.nsg13_hv_pmos[ids] + @n.xdut.xsig.xmpo4.nsg13_hv_pmos[ids] - @n.xdut.xsig.xmco1.nsg13_hv_nmos[ids] - @n.xdut.xsig.xmco2.nsg13_hv_nmos[ids] - @n.xdut.xsig.xmco3.nsg13_hv_nmos[ids] - @n.xdut.xsig.xmco4.nsg13_hv_nmos[ids]
   let iin = iin - mean(iin)
   let itap = i(vsum) - mean(i(vsum))
-  let inc = mean(iin*cos(w))
-  let ins = mean(iin*sin(w))
-  let tapc = mean(itap*cos(w))
-  let taps = mean(itap*sin(w))
-  let tsum = 0
-  let n = 2
-  while n < 8
-    let tsum = tsum + 4*(mean(itap*cos(n*w))^2 + mean(itap*sin(n*w))^2)
-    let n = n + 1
-  end
-  let tthd = 100*sqrt(tsum)/(2*sqrt(tapc^2 + taps^2))
-  let isum = 0
-  let n = 2
-  while n < 8
-    let isum = isum + 4*(mean(iin*cos(n*w))^2 + mean(iin*sin(n*w))^2)
-    let n = n + 1
-  end
-  let ithd = 100*sqrt(isum)/(2*sqrt(inc^2 + ins^2))
-  let tre = -(tapc*inc + taps*ins)/(inc^2 + ins^2)
-  let tgain = 100*(tre/abs(tre)*sqrt(tapc^2 + taps^2)/sqrt(inc^2 + ins^2) - 1)
-  let tphase = 180/pi*atan((taps*inc - tapc*ins)/(tapc*inc + taps*ins))
+.include benches/tone_measure.inc
   if thd > 0.01
     set ahi = "$&amid"
   else

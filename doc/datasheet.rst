@@ -595,8 +595,9 @@ is the phase of so against si at fref over the last 4 us of the run, or the
 last 4 us before the probe tone where there is one.
 The delay ripple is found from the probe's sidebands at fprobe +- 2 fref over
 the last 4 us, with the amplitude-modulation part removed, as a peak-to-peak
-change of the section's time constant. The measurement scripts have unit tests on synthetic
-signals in ``tests/``.
+change of the section's time constant. The ``dr`` bench reads its tones,
+THD and tap gain with ``benches/tone_measure.inc``. The measurement scripts
+and that file have unit tests on synthetic signals in ``tests/``.
 
 5.1 Runs
 --------
