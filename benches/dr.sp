@@ -60,10 +60,12 @@ setplot const
 set alo = 0.3
 set ahi = 3.0
 set hlast = 0
-set tap_gain = 0
-set tap_thd = 0
+* If no amplitude meets 1 %, the tap is never read, and these start values
+* fail both tap rows as hlast = 0 fails dr_db.
+set tap_gain = 100
+set tap_thd = 100
 set tap_phase = 0
-set in_thd = 0
+set in_thd = 100
 repeat 5
   let amid = sqrt($alo*$ahi)
   alterparam amp = $&amid

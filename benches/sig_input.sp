@@ -6,7 +6,7 @@
 
 * itune defaults to its value at typ and 20 MHz. Pass the corner's own value
 * with --at, since mid and the target peak both follow it.
-.param fref=20e6 itune=36.4u amp=0.1 peak=2.85
+.param fref=20e6 itune=33u amp=0.1 peak=2.85
 .param ftone={fref/5} tsettle={1u+1/ftone} tstop={tsettle+3/ftone}
 .csparam ftone={ftone} tstop={tstop} tsettle={tsettle} itune={itune} peak={peak}
 .option method=gear reltol=1e-4
