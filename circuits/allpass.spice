@@ -59,10 +59,4 @@ XMN2b   ns2b ndb  vss  vss  sg13_hv_nmos w=7.5u l=2.5u     $ same as XMNda
 * ------------------------------------------------------------------------------
 Xbank   lp   vdd  band1 band0 band_bank
 
-* wire estimates
-Cw_in   in   vss  10f
-Cw_lp   lp   vss  15f
-Cw_out  out  vss  10f
-Cw_v2n  v2n  vss  10f
-
 .ends allpass

@@ -5,16 +5,18 @@
 * capacitor: Ca below band 3, Cb below band 2, Cc in band 0 only. Every
 * capacitor is referred to vdd like the core, and the switches sit on the
 * bottom plates, so their junctions load node only through an off capacitor.
+* Each capacitor is a number of 15 um units, as drawn in the common-centroid
+* array, so that the merged sizes agree with the layout's.
 
 .subckt band_bank node vdd band1 band0
 
 * ------------------------------------------------------------------------------
 * Capacitors
 * ------------------------------------------------------------------------------
-XCf     node vdd  cap_cmim w=33.7u l=33.7u                 $ 1.71 pF, band 3 at 2.09 pF with the core gates
-XCa     node ba   cap_cmim w=36.6u l=36.6u                 $ 2.01 pF, band 2 at 4.1 pF
-XCb     node bb   cap_cmim w=42u   l=42u                   $ 2.65 pF, band 1 at 6.8 pF
-XCc     node bc   cap_cmim w=60.3u l=60.3u                 $ 5.45 pF, band 0 at 12.2 pF
+XCf     node vdd  cap_cmim w=15u l=15u m=5                 $ 1.70 pF, band 3 at 2.09 pF with the core gates
+XCa     node ba   cap_cmim w=15u l=15u m=6                 $ 2.04 pF, band 2 at 4.1 pF
+XCb     node bb   cap_cmim w=15u l=15u m=8                 $ 2.72 pF, band 1 at 6.8 pF
+XCc     node bc   cap_cmim w=15u l=15u m=16                $ 5.44 pF, band 0 at 12.2 pF
 
 * ------------------------------------------------------------------------------
 * Switches

@@ -1,8 +1,9 @@
 * ------------------------------------------------------------------------------
 * section_pair.spice   matched master and slave all-pass sections
 * ------------------------------------------------------------------------------
-* The drawn core. Master and slave are the same cells with the same loads: each
-* output node carries a tap dummy and a preamp, so mo and so see one load.
+* Master and slave are the same cells with the same loads: each output node
+* carries a tap dummy and a preamp, so mo and so see one load. The sections,
+* their banks and the dummies are the drawn section_core.
 * The master's preamps are the detector's own and sit outside, so the slave
 * carries replicas of them here, with dummy loads in place of the multiplier.
 * The master's tap drains into a class-AB follower pair near 1.2 V, the
@@ -11,10 +12,8 @@
 * The prefilter takes its V2 from the master converter's copy at v2nm, not
 * from v2m, because its signal on v2m would reach the master alone.
 
-.include band_bank.spice
-.include allpass.spice
+.include section_core.spice
 .include converter.spice
-.include tap_dummy.spice
 .include preamp.spice
 
 .subckt section_pair vdd vss mi mo si so sig_out vtune band1 band0 midm mids ibm ibs ibpsi ibpso v2nm
@@ -23,8 +22,6 @@
 * Master
 * ------------------------------------------------------------------------------
 Xconvm  vdd vss vtune v2m v2nm midm vcnm vcpm vctm ibm vfl converter
-Xapm    vdd vss mi mo tapm v2m vcnm vcpm vctm band1 band0 allpass
-Xdumm   vdd vss mo v2m vcnm tap_dummy
 
 * master's tap load
 * The tap swings by the mi current, about 50 uA peak. A 10 uA diode clipped it
@@ -42,8 +39,11 @@ XMtfp   vss  tgp  tapm tapm sg13_hv_pmos w=8u  l=1u        $ half of XMtsp, sink
 * Slave
 * ------------------------------------------------------------------------------
 Xconvs  vdd vss vts v2ns v2cs mids vcns vcps vcts ibs vfl converter
-Xaps    vdd vss si so sig_out v2ns vcns vcps vcts band1 band0 allpass
-Xdums   vdd vss so v2ns vcns tap_dummy
+
+* ------------------------------------------------------------------------------
+* Drawn sections
+* ------------------------------------------------------------------------------
+Xcore   vdd vss mi mo tapm si so sig_out v2m vcnm vcpm vctm v2ns vcns vcps vcts band1 band0 section_core
 
 * ------------------------------------------------------------------------------
 * Slave tuning filter

@@ -17,6 +17,4 @@ XMP1    vdd  in   vdd  vdd  sg13_hv_pmos w=15.6u l=0.975u  $ gate charge of a sa
 XMP2    vdd  in   vdd  vdd  sg13_hv_pmos w=19.52u l=1.22u  $ gate charge of a saturated 29.3 um copy
 XMP3    vdd  in   vdd  vdd  sg13_hv_pmos w=19.52u l=1.22u  $ same as XMP2
 
-Cw_in   in   vss  10f                                      $ wire estimate
-
 .ends tap_dummy
