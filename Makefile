@@ -6,8 +6,10 @@ PYTHON   ?= python3
 SIGNOFF  ?= signoff
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER   ?= typ
+KLAYOUT  ?= KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -t
+GDS      := build/gds/section_core.gds
 
-.PHONY: all test unit signoff loop pending plots tables crossings step step_loop step_loopgain clean
+.PHONY: all test unit gds signoff loop pending plots layout_plot tables crossings step step_loop step_loopgain clean
 
 all: test
 
@@ -15,12 +17,12 @@ all: test
 # Tests
 # ------------------------------------------------------------------------------
 
-test: unit signoff
+test: unit gds signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: pending
+signoff: pending gds
 	@for config in $(CONFIGS); do \
 	  echo "== $(SIGNOFF) run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
@@ -31,10 +33,21 @@ pending:
 	@cat signoff/pending
 
 # ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+gds: $(GDS)
+
+$(GDS): layout/section_core.py layout/rows.py layout/bank.py
+	$(KLAYOUT) -r layout/section_core.py -rd gds=$@
+
+layout_plot: $(GDS)
+	$(KLAYOUT) -r layout/section_core.py -rd gds=build/gds/plot.gds -rd png=doc/plots/section_core_layout.png
+
+# ------------------------------------------------------------------------------
 # Main job and design runs
 # ------------------------------------------------------------------------------
 
-loop:
+loop: $(GDS)
 	$(SIGNOFF) sim signoff/hueco_bias.toml loop --corner $(CORNER) --samples 0 --at fref=20e6 --at vstart=0 \
 	  --at h3=0 --at h5=0 --at p3=0 --at p5=0
 
@@ -42,12 +55,12 @@ loop:
 # signoff sim exits non-zero while any row misses, so run it as make -k step.
 step: step_loop step_loopgain
 
-step_loop:
+step_loop: $(GDS)
 	$(SIGNOFF) sim signoff/hueco_bias.toml loop -j 1 --corner $(CORNER) --samples 0 \
 	  --at fref=20e6 --at fstep=0.01 --at vstart=-1 --at h3=0 --at h5=0 --at p3=0 --at p5=0 \
 	  --out build/step/loop
 
-step_loopgain:
+step_loopgain: $(GDS)
 	$(SIGNOFF) sim signoff/hueco_bias.toml loopgain -j 1 --corner $(CORNER) \
 	  --at fref=20e6 --out build/step/loopgain
 
@@ -71,7 +84,7 @@ doc/contributions/%_slow_cold_20mhz.txt: TFREF   := 20e6
 
 doc/contributions/pair_%.txt:
 	@mkdir -p doc/contributions
-	$(SIGNOFF) sim signoff/hueco_bias.toml pair -j 1 --corner $(TCORNER) --samples 0 \
+	$(SIGNOFF) sim signoff/hueco_bias.toml pair -j 1 --schematic --corner $(TCORNER) --samples 0 \
 	  --at fref=$(TFREF) --out $(TABLES)/pair_$*
 	$(CONTRIBUTION) $$(ls -d $(TABLES)/pair_$*/spec/pair/*/) --figure pair_err_pct \
 	  --under xdut.xpair --under xdut.xpre --under xdut.xsig --under xdut.xbias --param trim=0 --fix vhold_v=vhold \
@@ -95,7 +108,7 @@ CROSSINGS := slow_cold_high:ss:wcs:-20:3.6 fast_hot_low:ff:bcs:105:3.0 \
 CROSSING_BENCHES := pair:fref=5e6 multiplier:fref=20e6 integrator: follower: \
                     refpath:fref=20e6 bias_startup:
 
-crossings:
+crossings: $(GDS)
 	@mkdir -p doc/results
 	@echo "# make crossings: tools/crossing.py on a typ run of each bench, schematic" > doc/results/crossings.txt
 	@for bench in $(CROSSING_BENCHES); do \

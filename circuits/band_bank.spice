@@ -6,14 +6,17 @@
 * capacitor is referred to vdd like the core, and the switches sit on the
 * bottom plates, so their junctions load node only through an off capacitor.
 * Each capacitor is a number of 15 um units, as drawn in the common-centroid
-* array, so that the merged sizes agree with the layout's.
+* array, so that the merged sizes agree with the layout's. The drawn wiring
+* adds about 0.35 pF to node and, in band 3, about as much again through the
+* open plates' own capacitance, so XCf is two units below the 1.71 pF of the
+* schematic design.
 
 .subckt band_bank node vdd band1 band0
 
 * ------------------------------------------------------------------------------
 * Capacitors
 * ------------------------------------------------------------------------------
-XCf     node vdd  cap_cmim w=15u l=15u m=5                 $ 1.70 pF, band 3 at 2.09 pF with the core gates
+XCf     node vdd  cap_cmim w=15u l=15u m=3                 $ 1.02 pF, band 3 at 2.09 pF with gates and drawn wiring
 XCa     node ba   cap_cmim w=15u l=15u m=6                 $ 2.04 pF, band 2 at 4.1 pF
 XCb     node bb   cap_cmim w=15u l=15u m=8                 $ 2.72 pF, band 1 at 6.8 pF
 XCc     node bc   cap_cmim w=15u l=15u m=16                $ 5.44 pF, band 0 at 12.2 pF

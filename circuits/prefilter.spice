@@ -62,7 +62,7 @@ XMNo4   nco4 ndb  vss  vss  sg13_hv_nmos w=4u  l=2u        $ same as XMNda
 * The codes decode as in band_bank. Cx stands for a quarter of the section's
 * larger gates on lp, and the switched capacitors are a quarter larger than a
 * quarter of band_bank's, because 5 MHz in band 0 left the poles at 1.2 fref.
-XCfa    in   vdd  cap_cmim w=18.4u l=18.4u                 $ a quarter of band_bank's XCf
+XCfa    in   vdd  cap_cmim w=18.4u l=18.4u                 $ 0.51 pF, a quarter of a section's band-3 node
 XCxa    in   vdd  cap_cmim w=11u l=11u                     $ 0.18 pF
 XCaa    in   baa  cap_cmim w=17.4u l=17.4u                 $ 1.25 times a quarter of XCa
 XCba    in   bba  cap_cmim w=21.9u l=21.9u                 $ 1.25 times a quarter of XCb

@@ -860,3 +860,57 @@ says so. Commits are named where a figure belongs to an intermediate circuit.
           now filters the replica's noise less, and the dynamic range at
           fast_cold and 20 MHz fell from 56.2 to 55.5 dB (noise 108.4 to
           110.4 uV, and one step lower in the amplitude search).
+
+8 Drawn core
+============
+
+The figures of this section come from ``signoff sim`` runs with the extracted
+``section_core`` in place (typ, nominal) and from scratch copies of their run
+folders, in which wiring capacitors of the extracted netlist were moved or
+removed.
+
+8.1 Slave phase 55 % off with both sections driven
+--------------------------------------------------
+
+:Symptom: The first drawn core passed DRC and LVS and gave a pair error of
+          +0.05 % at 20 MHz, but the locked loop at typ read a tracking error
+          of -55 % at 20 MHz and -1.5 % at 5 MHz. The ``pair`` bench with
+          the reference and the signal driven at once, in place of one after
+          the other, gave the same -55 %, against -0.06 % on the schematic.
+:Cause:   The two sections were interleaved device by device, with the
+          master's and the slave's channel tracks side by side, and the
+          master's and the slave's capacitor columns side by side. The
+          extracted netlist held 873 fF between master and slave nets, among
+          them 114 fF between the two lp nodes, 47 fF between the two Cc
+          bottom plates, 33 fF between mo and so and 12 fF between the two
+          ndb nodes. Both sections run at fref, so every such capacitor
+          injects the master's signal into the slave at the frequency where
+          its phase is read. Moved one at a time to vdd, the lp pair alone
+          accounted for 9 percentage points, the ndb pair for 2.8 and the Cc
+          plates for 3.1. With every master-slave capacitor moved to vdd the
+          error was -0.15 %.
+:Fix:     Every master track in the channel has a grounded track between it
+          and the next slave track, every master half beside a slave half is
+          shielded by a grounded Metal2 strap, and the capacitor array has a
+          vdd TopMetal1 and Metal5 strip in each gap between a master and a
+          slave column. The bottom-plate buses drop to Metal2 under a vdd
+          cover where they pass the other side's columns.
+
+8.2 Tuning voltage 0.24 V higher on the drawn core
+--------------------------------------------------
+
+:Symptom: With the first drawn core the master's trim point at typ and
+          20 MHz rose from 1.264 to 1.502 V, and the locked loop drew
+          5.41 mW, against 3.90 mW on the schematic.
+:Cause:   The drawn wiring adds about 0.35 pF to each lp node. In band 3
+          every band switch is open, so the bottom plates float, and their
+          own wiring capacitance (about 0.4 pF together) acts in series with
+          the bank on lp. Together that is about a third of the band-3 node.
+          The capacitance on in, out and the mirror nodes nda and ndb added
+          further lag. With every wiring capacitor removed from the extracted
+          netlist the trim point was 1.18 V, with those on lp removed 1.42 V.
+:Fix:     The band-3 capacitor is 3 units (1.02 pF) in place of 5, which
+          brings the trim point at typ and 20 MHz to 1.247 V and the loop's
+          power to 3.74 mW on the core with the isolated banks. Bands 2, 1
+          and 0 keep their units, because the wiring is a smaller part of
+          their nodes and the plates of the closed switches are on vdd.
