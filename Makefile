@@ -130,7 +130,7 @@ RUNS := build/signoff/hueco_bias/spec/loop
 
 plots:
 	$(PYTHON) tools/plot_lock.py doc/plots/lock_typ.png \
-	  "vctrl during lock, typ, schematic (signoff run, loop bench)" \
+	  "vctrl during lock, typ, extracted core (signoff run, loop bench)" \
 	  "20 MHz from 0=$(RUNS)/typ_fref_20000000.0_vstart_0" \
 	  "20 MHz from vdd=$(RUNS)/typ_fref_20000000.0_vstart_1" \
 	  "5 MHz from 0=$(RUNS)/typ_fref_5000000.0_vstart_0" \

@@ -107,9 +107,18 @@ follows Itune at 20 MHz by about 10 %. By that ratio 20 MHz now sits near 83 %
 of the top of band 3 at slow_hot, an estimate that no run has measured. Band
 2 keeps its total capacitance.
 
+The banks are drawn as 15 um cap_cmim units (0.34 pF each). The drawn wiring
+adds about 0.35 pF to each section's capacitor node, and in band 3, where
+every switch is open, the floating bottom plates add about as much again
+through their own wiring. The band-3 capacitor is therefore 3 units in place
+of the 1.71 pF of the schematic design, which puts the master's trim point at
+typ and 20 MHz at 1.280 V on the extracted core, against 1.264 V on the
+schematic design (section 6). The other capacitors keep their units. The
+table gives the units and the capacitance of the bank alone.
+
 .. list-table::
    :header-rows: 1
-   :widths: 10 14 14 30
+   :widths: 10 14 24 30
 
    * - Band
      - band1, band0
@@ -117,25 +126,26 @@ of the top of band 3 at slow_hot, an estimate that no run has measured. Band
      - fref
    * - 3
      - 1, 1
-     - 1.71 pF
+     - 3 units, 1.02 pF
      - above 13 MHz
    * - 2
      - 1, 0
-     - 3.72 pF
+     - 9 units, 3.06 pF
      - 8.2 to 13 MHz
    * - 1
      - 0, 1
-     - 6.37 pF
+     - 17 units, 5.78 pF
      - 5.2 to 8.2 MHz
    * - 0
      - 0, 0
-     - 11.82 pF
+     - 33 units, 11.22 pF
      - 5.2 MHz and below
 
 The band edges of the master, with vctrl held at 0 V and at vdd, are given in
 MHz below for each corner. They come from design runs of the ``pair`` bench on
-the schematic, before the floor was raised to 17.5 uA, so the lower edges are
-now higher.
+the schematic, before the floor was raised to 17.5 uA and before the core was
+drawn, so the lower edges are now higher. They were not measured again on the
+extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -302,12 +312,13 @@ budget, and the other blocks together 0.05 mA under theirs.
 4 Characteristics
 =================
 
-Every figure below comes from the schematic, with estimated wire loads and the
-kit's junction areas, in the clean-clone run of the CI script on commit
-416ad50 (section 5.1). That run failed only on the rows listed in
-``signoff/pending``. The core is not drawn yet, so no figure comes from an
-extracted layout, and the model does not exist yet. The table gives the worst
-value over the corners and mismatch samples that each row names.
+Every figure below comes from the clean-clone run of the CI script on commit
+d0dd1d7 (section 5.1), with the drawn core ``section_core`` as extracted from
+its layout (capacitance only) and every other block as schematic, with
+estimated wire loads and the kit's junction areas. That run failed only on the
+rows listed in ``signoff/pending``. The model does not exist yet. The table
+gives the worst value over the corners and mismatch samples that each row
+names. The drawn core's own row, ``pair_layout``, is in section 6.
 
 .. list-table::
    :header-rows: 1
@@ -320,33 +331,33 @@ value over the corners and mismatch samples that each row names.
      - Status
    * - tracking
      - within +-3 %
-     - +1.54 %
-     - slow_hot 20 MHz, sample 1 (-1.48 to +1.54 % over 40 samples)
+     - -1.21 %
+     - fast_cold 20 MHz, sample 1 (-1.21 to +0.67 % over 40 samples)
      - met
    * - lock_time
      - at most 40 us
      - 15.5 us
-     - slow_hot 20 MHz from the low rail (5.4 to 15.2 us elsewhere)
+     - slow_hot 20 MHz from the low rail (5.4 to 13.9 us elsewhere)
      - met
    * - delay_ripple
      - at most 0.5 %
-     - 0.065 %
+     - 0.070 %
      - slow_hot 5 MHz
      - met
    * - gain_flatness
      - at most 0.4 dB
-     - 0.32 dB
-     - typ 20 MHz, sample 5
+     - 0.20 dB
+     - fast_cold 20 MHz, sample 5
      - met
    * - dynamic_range
      - at least 60 dB
-     - 55.5 dB
-     - fast_cold 20 MHz (57.6 to 59.9 dB at the other corners at 20 MHz, 62.4 to 66.0 dB at 5 MHz)
+     - 56.1 dB
+     - fast_cold 20 MHz (57.6 to 60.0 dB at the other corners at 20 MHz, 62.3 to 65.5 dB at 5 MHz)
      - missed
    * - loop_phase_margin
      - at least 60 deg
-     - 67.5 deg
-     - fast_cold 20 MHz, crossover 156 kHz (51 to 61 kHz at slow_hot)
+     - 67.0 deg
+     - fast_cold 20 MHz, crossover 161 kHz (56 to 66 kHz at slow_hot)
      - met
    * - follower_phase_margin
      - at least 60 deg
@@ -355,23 +366,23 @@ value over the corners and mismatch samples that each row names.
      - met
    * - power
      - at most 4 mW
-     - 3.90 mW
+     - 3.95 mW
      - typ 20 MHz
      - met
    * - function_typ
      - within +-3 %
-     - -0.08 %
+     - +0.06 %
      - typ 20 MHz from the low rail
      - met
    * - function
      - within +-3 %
-     - -0.25 %
-     - fast_cold 20 MHz from the high rail (-0.25 to +0.08 % over the 16 points)
+     - +0.12 %
+     - slow_hot 20 MHz from the low rail (-0.10 to +0.12 % over the 16 points)
      - met
    * - startup
      - at most 40 us
-     - 17.5 us
-     - slow_hot 20 MHz (5.6 to 9.5 us at the other corners)
+     - 17.6 us
+     - slow_hot 20 MHz (5.5 to 9.5 us at the other corners)
      - met
    * - model_agreement
      - at most 1 pp
@@ -380,38 +391,48 @@ value over the corners and mismatch samples that each row names.
      - open
    * - lock_40mhz (stretch)
      - within +-3 %
-     - +0.39 %
+     - +0.22 %
      - typ 40 MHz
      - stretch
    * - pair_mismatch
      - sigma at most 0.92 %
-     - 0.49 %
-     - slow_hot 5 MHz (0.30 to 0.49 % at the other points)
+     - 0.76 %
+     - fast_cold 5 MHz (0.43 to 0.76 % at the other points)
      - met
    * - detector_zero
      - within +-0.3 %
      - +0.044 %
-     - typ 5 MHz
+     - typ 5 MHz (schematic, no drawn block)
+     - met
+   * - core_mo_so
+     - at most 4 fF
+     - 0.06 fF
+     - extracted netlist of section_core
+     - met
+   * - core_mi_si
+     - at most 4 fF
+     - 0.10 fF
+     - extracted netlist of section_core
      - met
    * - dynamic_range_band3_bottom
      - at least 60 dB
-     - 54.2 dB
+     - 54.1 dB
      - fast_cold 13.1 MHz (54.7 to 57.1 dB at the other corners)
      - missed
    * - tracking_harmonics
      - within +-3 %
-     - -0.27 %
-     - fast_cold 20 MHz, 3rd at 117 and 5th at 34 degrees (-0.27 to +0.06 % over the eight points)
+     - -0.12 %
+     - slow_hot 5 MHz, 3rd at 117 and 5th at 34 degrees (-0.12 to +0.09 % over the eight points)
      - met
    * - tap_gain
      - within +-2 %
-     - -1.52 %
-     - fast_cold 20 MHz (-1.52 to -0.94 % over the eight points)
+     - -1.49 %
+     - fast_cold 20 MHz (-1.49 to -0.95 % over the eight points)
      - met
    * - tap_thd
      - at most 1 %
-     - 0.92 %
-     - typ 20 MHz (0.39 to 0.92 % over the eight points)
+     - 0.94 %
+     - slow_hot 20 MHz (0.54 to 0.94 % over the eight points)
      - met
 
 Rows marked as missed are open and listed, with their reasons, in
@@ -420,8 +441,8 @@ Rows marked as missed are open and listed, with their reasons, in
 with the passive corners of the same side.
 
 The ``dr`` bench prints the peak signal at so and the noise beside each
-dynamic range, with the tap current's gain and THD and the input current's
-THD at the same amplitude. They are listed below for the same run.
+dynamic range, with the tap current's gain and THD at the same amplitude.
+They are listed below for the same run.
 
 .. list-table::
    :header-rows: 1
@@ -436,97 +457,98 @@ THD at the same amplitude. They are listed below for the same run.
      - tap THD (%)
    * - typ 5 MHz
      - 1813
-     - 155
-     - 61.4
+     - 154
+     - 61.0
      - 65.0
-     - -1.11
-     - 0.83
+     - -1.1
+     - 0.9
    * - typ 20 MHz
      - 1461
-     - 128
-     - 119
+     - 125
+     - 117
      - 57.6
-     - -1.4
+     - -1.39
      - 0.92
    * - slow_hot 5 MHz
-     - 2250
-     - 167
-     - 67.4
-     - 64.9
-     - -1.18
-     - 0.39
+     - 2418
+     - 179
+     - 67.1
+     - 65.5
+     - -1.19
+     - 0.54
    * - slow_hot 20 MHz
      - 2418
-     - 185
-     - 132
-     - 59.9
-     - -1.43
-     - 0.88
+     - 184
+     - 131
+     - 60.0
+     - -1.44
+     - 0.94
    * - slow_cold 5 MHz
-     - 2090
-     - 154
-     - 55.0
-     - 66.0
-     - -0.94
-     - 0.92
+     - 1948
+     - 144
+     - 54.6
+     - 65.4
+     - -0.95
+     - 0.86
    * - slow_cold 20 MHz
      - 1461
-     - 114
-     - 107
+     - 113
+     - 105
      - 57.6
-     - -1.21
-     - 0.9
+     - -1.23
+     - 0.94
    * - fast_cold 5 MHz
      - 1096
-     - 108
-     - 58.1
-     - 62.4
+     - 107
+     - 57.7
+     - 62.3
      - -1.13
-     - 0.75
+     - 0.82
    * - fast_cold 20 MHz
-     - 949
-     - 93
-     - 110
-     - 55.5
-     - -1.52
-     - 0.85
+     - 1019
+     - 96
+     - 107
+     - 56.1
+     - -1.49
+     - 0.9
    * - typ 13.1 MHz
      - 822
-     - 95
-     - 116
+     - 93
+     - 114
      - 55.2
      - -1.83
-     - 1.06
+     - 1.05
    * - slow_hot 13.1 MHz
-     - 1270
-     - 131
+     - 1265
      - 130
+     - 128
      - 57.1
-     - -1.76
-     - 0.98
+     - -1.77
+     - 1.03
    * - slow_cold 13.1 MHz
      - 764
-     - 80
-     - 103
+     - 79
+     - 102
      - 54.7
-     - -1.59
-     - 0.93
+     - -1.62
+     - 0.97
    * - fast_cold 13.1 MHz
      - 616
-     - 74
-     - 103
-     - 54.2
-     - -1.85
-     - 0.97
+     - 73
+     - 101
+     - 54.1
+     - -1.86
+     - 0.98
 
 The tap rows are judged at 5 and 20 MHz. At 13.1 MHz, the bottom of band 3,
-the tap THD reads up to 1.06 % at typ, because the input current there
-carries 1.13 %. The noise targets of the plan (at most 97 uV at so) are met
-at 5 MHz only. At fast_cold and 20 MHz the slave section gives 78.5 uV,
-``sig_input`` 60.7 uV, the slave converter 37.6 uV and the tap dummy 26.2 uV
-(at typ 85.2, 65.4, 41.3 and 28.3 uV). The swing at 1 % THD (93 to 185 mV at
-20 MHz) stays below the plan's 155 mV at every corner but slow_hot, because
-the class-A input stage reaches 1 % first.
+the tap THD reads up to 1.05 % at typ, because the input current there
+carries 1.12 %. The noise targets of the plan (at most 97 uV at so) are met
+at 5 MHz only. The split of the noise by block was measured on the schematic
+of commit 416ad50 and not again on the extracted core. There, at fast_cold
+and 20 MHz, the slave section gave 78.5 uV, ``sig_input`` 60.7 uV, the slave
+converter 37.6 uV and the tap dummy 26.2 uV. The swing at 1 % THD (96 to
+184 mV at 20 MHz) stays below the plan's 155 mV at every corner but
+slow_hot, because the class-A input stage reaches 1 % first.
 
 5 Verification
 ==============
@@ -589,6 +611,10 @@ what they measure.
      - ``sig_input`` alone with its output held at the replica level,
        THD of its output current at a given peak current
      - design run only
+   * - core_caps
+     - Command bench. Sums every wiring capacitor on mi, si, mo, so and
+       the two lp nodes in the extracted netlist of ``section_core``
+     - mo_diff_ff, mi_diff_ff, lp_diff_ff and each node's total
 
 The tracking error is 100 (f90/fref - 1), where f90 = fref/tan(-phi/2) and phi
 is the phase of so against si at fref over the last 4 us of the run, or the
@@ -602,10 +628,11 @@ and that file have unit tests on synthetic signals in ``tests/``.
 5.1 Runs
 --------
 
-The figures of section 4 come from one clean clone of commit 416ad50, on
-which the CI script ran the unit tests and the whole sign-off run on 8 cores
-with an empty HOME. The CPU time of each row below is the sum of the wall
-times of its runs, each on one core, read from the run folders' file times.
+The figures of sections 4 and 6 come from one clean clone of commit d0dd1d7,
+on which the CI script ran the unit tests, drew the layout and ran both
+sign-off configurations on 8 cores with an empty HOME. The CPU time of each
+row below is the sum of the wall times of its runs, each on one core, read
+from the run folders' file times.
 
 .. list-table::
    :header-rows: 1
@@ -617,61 +644,66 @@ times of its runs, each on one core, read from the run folders' file times.
      - Longest run
    * - tracking
      - 40
-     - 21.3
-     - 0.9 min
+     - 38.1
+     - 1.5 min
    * - lock_time, function, delay_ripple, power, function_typ
      - 16
-     - 19.8
-     - 1.9 min
+     - 28.5
+     - 3.1 min
    * - dynamic_range, dynamic_range_band3_bottom, tap_gain, tap_thd
      - 12
-     - 8.0
-     - 0.8 min
+     - 13.3
+     - 1.4 min
    * - pair_mismatch
      - 40
-     - 7.7
-     - 0.2 min
-   * - gain_flatness
-     - 40
-     - 6.4
-     - 0.2 min
+     - 11.6
+     - 0.4 min
    * - startup
      - 4
-     - 5.8
-     - 1.7 min
-   * - tracking_harmonics
-     - 8
-     - 4.1
-     - 0.7 min
+     - 10.0
+     - 3.0 min
+   * - gain_flatness
+     - 40
+     - 9.9
+     - 0.3 min
    * - loop_phase_margin
      - 8
-     - 3.7
-     - 0.5 min
+     - 6.0
+     - 0.8 min
+   * - tracking_harmonics
+     - 8
+     - 5.5
+     - 1.0 min
    * - detector_zero
      - 12
      - 2.3
      - 0.3 min
+   * - pair_layout (``section_core.toml``)
+     - 6
+     - 2.1
+     - 0.4 min
    * - lock_40mhz
      - 1
-     - 1.1
-     - 1.1 min
+     - 1.7
+     - 1.7 min
    * - follower_phase_margin
      - 4
-     - 0.1
+     - 0.2
+     - 0.1 min
+   * - core_mo_so, core_mi_si
+     - 4
+     - 0.0
      - 0.0 min
 
-The rows took 80 core-minutes, and the sign-off's spec check 10.3 minutes of
-wall time. The planted fault took 31 s and the whole CI script 11.3 minutes
-(5001 s of user time). The budget of the plan is 440 core-minutes and the aim
-30 minutes. Against the 661 core-minutes of the run on commit cbd5b3d, two
-changes count. The locked runs stop at 11 us, the rail runs at 34 us (41 us
-with the probe) and the start-up runs at 34 us, where they took 20, 45 and
-45 us (failure note 7.11). On this machine the old decks' runs took about a
-quarter to a sixth of the wall time that the cbd5b3d run recorded for them, so most of
-the drop is the machine's. From design runs of both decks on this machine,
-the shorter runs alone were estimated to bring 661 to about 494
-core-minutes. The reference harmonics were not varied beyond the worst
-phases of the own row ``tracking_harmonics``.
+The rows took 129 core-minutes, against 80 on the schematic of commit
+416ad50, because the extracted core brings 260 transistors (fingers and
+halves apart), 110 MIM units and 329 wiring capacitors in place of 80
+devices. The spec check of the whole circuit
+took 16.3 minutes of wall time, DRC, LVS and extraction of the drawn core
+19 s, the two planted faults 64 s, and the whole CI script 18.3 minutes
+(8066 s of user time, 134 core-minutes). The budget with the extracted core is
+520 core-minutes and the aim 30 minutes. The reference harmonics were not
+varied beyond the worst phases of the own row ``tracking_harmonics``.
 
 5.2 Design runs outside CI
 --------------------------
@@ -679,7 +711,9 @@ phases of the own row ``tracking_harmonics``.
 The crossings of the corner ranges, the contribution tables and the step
 check of the loop are make targets. The crossings and the tables were run
 again on the schematic of commit 416ad50, because nearly every block changed
-in this revision. The crossings rerun each block's shortest bench with the
+in that revision. They were not run again on the drawn core, whose devices
+did not change, so their figures belong to the schematic of 416ad50, with the
+band-3 capacitor at 1.71 pF. The crossings rerun each block's shortest bench with the
 kit's corner libraries, temperature and supply exchanged by
 ``tools/crossing.py``. Their figures are kept in ``doc/results/crossings.txt``
 and summarised in the table below.
@@ -726,7 +760,7 @@ tables are in the contribution document.
 ---------
 
 The lock transients at typ below were drawn by ``make plots`` from the loop
-runs of the clean-clone sign-off run on commit 416ad50 (schematic), with
+runs of the clean-clone sign-off run on commit d0dd1d7 (extracted core), with
 ``RUNS`` set to that clone's run folder.
 
 .. image:: plots/lock_typ.png
@@ -734,9 +768,174 @@ runs of the clean-clone sign-off run on commit 416ad50 (schematic), with
 6 Layout
 ========
 
-``section_pair`` is not drawn yet. Every figure of this datasheet is
-therefore from the schematic, and the extracted comparison of mo and so has
-not been run.
+6.1 Drawn core
+--------------
+
+The drawn cell ``section_core`` holds both all-pass sections, their band
+banks with the switches, and the two tap dummies (80 devices after parallel
+halves are merged). ``section_pair`` instances it and keeps the converters,
+the floor bias, the slave's replica preamps and the tap load as schematic.
+The layout is drawn from the kit's PCells by ``layout/section_core.py`` with
+``layout/rows.py`` and ``layout/bank.py``, built by ``make gds`` into
+``build/gds/section_core.gds``, and is never committed. It measures 272.6 by
+281.1 um (0.077 mm2).
+
+.. image:: plots/section_core_layout.png
+
+The device rows lie at the bottom, PMOS over NMOS. Every device is split into
+two halves, and the four halves of a master and slave pair are placed master,
+slave, slave, master along their row. The master's halves are wired upwards
+into a channel of their own and the slave's downwards into another, and each
+side joins its PMOS and NMOS channels at its own end of the cell, so no
+channel carries both sections. Grounded Metal2 columns stand between the
+halves, and the tap track is the outermost track of each channel, between
+shields. Each PMOS whose well sits on its source has a well of its own for
+every half. The master's and the slave's wires in the rows are therefore not
+mirror images of each other, as the plan had them, because two mirror-image
+channels would run side by side. Their capacitances were matched instead by
+extraction, with three NMOS track lengths set for it, to 0.1 fF on mi, si,
+mo and so (section 6.2). The glue between rows and banks and the banks
+themselves are mirror images, apart from the node buses and the bottom-plate
+buses, which lie at two heights because two full-width buses cannot share one.
+
+The banks lie above the rows, in one array of 15 um units with a ring of
+dummy units. Each of the eight columns belongs to one section, in the order
+master, slave, slave, master, slave, master, master, slave from the left, so
+that every capacitor's master and slave units share a centroid within
+3.3 um, and the slave's columns are the master's mirror image. A vdd
+TopMetal1 and Metal5 strip lies in every gap between a master and a slave
+column. The array is shown below from the top row, with the master's units
+in lower case, the slave's in upper case and spare units as s (Cf f, Ca a,
+Cb b, Cc c). The switches sit on each side of the array, the master's on the
+right.
+
+::
+
+    c B A c C a b C
+    a C B c C b c A
+    b C A s S a c B
+    c C C b B c c C
+    f F F s S f f F
+    c C C b B c c C
+    b C A s S a c B
+    a C B c C b c A
+    c B A c C a b C
+
+The checks of the drawn cell are those of ``signoff/section_core.toml``,
+listed below with their results in the clean-clone run of the CI script on
+commit d0dd1d7.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Check
+     - Result
+   * - DRC
+     - No violation in the kit's KLayout deck (antenna and density rules not
+       run)
+   * - LVS
+     - 80 devices and 18 ports match (Magic and Netgen)
+   * - Extraction
+     - Capacitance only, 3736 fF of wiring
+   * - pair_layout
+     - -0.056 to +0.096 % over typ, slow_hot and fast_cold at 5 and 20 MHz,
+       within +-0.3 %
+   * - Planted fault
+     - One slave band-3 unit with its bottom plate left floating is caught by
+       pair_layout at +2.6 to +16.5 %
+
+The row ``pair_layout`` runs the ``pair`` bench on the extracted core with no
+mismatch and holds it to the 0.3 % systematic line of the tracking budget.
+
+6.2 Extracted capacitance
+-------------------------
+
+The table gives the wiring capacitance of each port pair of the extracted
+netlist, summed over every capacitor on the node, as printed by the
+``core_caps`` bench. The rows ``core_mo_so`` and ``core_mi_si`` hold the
+differences of mo and so and of mi and si to 4 fF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Node
+     - Master
+     - Slave
+     - Difference
+   * - mi, si
+     - 86.74 fF
+     - 86.64 fF
+     - 0.10 fF
+   * - mo, so
+     - 111.3 fF
+     - 111.4 fF
+     - 0.06 fF
+   * - lp (capacitor node)
+     - 344.2 fF
+     - 344.4 fF
+     - 0.15 fF
+
+The capacitance between any master net and any slave net is 0.32 fF in all,
+read from the same netlist. Both sections run at fref, so each such capacitor
+brings the master's signal into the slave at the frequency where its phase
+is read (failure note 8.1).
+
+6.3 Figures on the extracted core
+---------------------------------
+
+The tracking error at typ is given below for the extracted core beside two
+schematics. The extracted figures are those of the clean-clone run on commit
+d0dd1d7, except the nominal runs from the trim point, which are ``signoff
+sim`` design runs of the ``loop`` bench on the same core. The schematic of the
+core as it now stands has no wiring and 3 units of band-3 capacitor; its
+figures come from ``signoff sim --schematic`` design runs on the same circuit
+files (commit cde1464). The schematic design of commit 416ad50 had 1.71 pF and
+estimated wire loads; its figures come from the clean-clone run on that
+commit. The kit draws mismatch in netlist order and the extracted core has its
+devices in halves and fingers, so a sample number picks other draws in each
+netlist, and only the spread compares.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Point
+     - Extracted core
+     - Schematic, no wiring
+     - Schematic design (416ad50)
+   * - 5 MHz, nominal
+     - -0.10 %
+     - -0.03 %
+     - +0.04 %
+   * - 5 MHz, five samples
+     - -0.85 to +0.42 %, sigma 0.54 %
+     - -1.64 to +0.46 %, sigma 1.00 %
+     - -0.91 to +0.76 %, sigma 0.61 %
+   * - 20 MHz, nominal
+     - +0.06 %
+     - -0.08 %
+     - -0.08 %
+   * - 20 MHz, five samples
+     - -1.05 to +0.35 %, sigma 0.65 %
+     - -3.23 to +1.28 %, sigma 1.85 %
+     - -1.24 to +0.89 %, sigma 0.86 %
+   * - Trim point at 20 MHz
+     - 1.280 V
+     - 1.027 V
+     - 1.264 V
+
+The schematic with no wiring has 0.7 pF less on each capacitor node in band 3,
+so it locks at a lower tuning voltage and overdrive, where the core's
+mismatch counts for more. It misses the tracking row at 20 MHz with one sample
+and is not the design point. The extracted core is back at the design point
+of 416ad50, and its spread is that of the schematic design.
+
+On the extracted core, ``gain_flatness`` is at most 0.20 dB (fast_cold,
+20 MHz, sample 5), against 0.32 dB on the schematic design, and
+``dynamic_range`` is 56.1 dB at its worst (fast_cold, 20 MHz), against
+55.5 dB, both in the clean-clone run on commit d0dd1d7 (section 4).
 
 7 Model
 =======

@@ -36,8 +36,10 @@ below.
      - so carries the same preamp and the same tap dummy as mo, inside
        ``section_pair``. sig_out is the slave's tap current and does not
        touch so.
-     - Rows ``tracking`` and ``function`` (schematic). Extracted
-       capacitance of mo and so: not yet run (no layout).
+     - Rows ``tracking`` and ``function`` on the extracted core. Own rows
+       ``core_mo_so`` and ``core_mi_si`` hold the extracted capacitance of
+       mo against so and of mi against si to 4 fF (0.06 and 0.10 fF in the
+       clean-clone run on commit d0dd1d7).
    * - R2
      - Typ, 20 MHz. One Gilbert cell delays its lower port through the
        common-source node, 1.5 to 10 % of lock error.
@@ -307,5 +309,7 @@ named.
        5 MHz) and start-up runs of 34 us, each length the shortest that
        reproduced the longer runs' figures (failure note 7.11). The trim
        search stops once converged. The model's fault is not built yet.
-     - The per-row CPU table of the datasheet, section 5.1: 80 core-minutes
-       for the rows and 11.3 minutes for the whole CI script on 8 cores.
+     - The per-row CPU table of the datasheet, section 5.1: with the
+       extracted core in place, 129 core-minutes for the rows and
+       18.3 minutes (134 core-minutes) for the whole CI script on 8 cores,
+       clean-clone run on commit d0dd1d7.

@@ -885,16 +885,19 @@ removed.
           bottom plates, 33 fF between mo and so and 12 fF between the two
           ndb nodes. Both sections run at fref, so every such capacitor
           injects the master's signal into the slave at the frequency where
-          its phase is read. Moved one at a time to vdd, the lp pair alone
-          accounted for 9 percentage points, the ndb pair for 2.8 and the Cc
-          plates for 3.1. With every master-slave capacitor moved to vdd the
-          error was -0.15 %.
-:Fix:     Every master track in the channel has a grounded track between it
-          and the next slave track, every master half beside a slave half is
-          shielded by a grounded Metal2 strap, and the capacitor array has a
-          vdd TopMetal1 and Metal5 strip in each gap between a master and a
-          slave column. The bottom-plate buses drop to Metal2 under a vdd
-          cover where they pass the other side's columns.
+          its phase is read. With every master-slave capacitor moved to vdd
+          the error was -0.15 %. With one pair left in place and the rest
+          moved, the lp pair gave -9.4 %, the Cc plates -3.3 %, the ndb pair
+          -3.0 % and mo against so -1.6 %.
+:Fix:     The master's halves are wired upwards into a channel of their own
+          and the slave's halves downwards into another, each side joins
+          its two rows at its own end of the cell, and grounded Metal2
+          columns stand between the halves. The capacitor array has a vdd
+          TopMetal1 and Metal5 strip in each gap between a master and a slave
+          column, and the bottom-plate buses drop to Metal2 under a vdd cover
+          where they pass the other side's columns. The extracted core holds
+          0.32 fF between master and slave nets in all, and the locked loop
+          reads +0.06 % at 20 MHz and -0.10 % at 5 MHz.
 
 8.2 Tuning voltage 0.24 V higher on the drawn core
 --------------------------------------------------
@@ -909,8 +912,31 @@ removed.
           The capacitance on in, out and the mirror nodes nda and ndb added
           further lag. With every wiring capacitor removed from the extracted
           netlist the trim point was 1.18 V, with those on lp removed 1.42 V.
-:Fix:     The band-3 capacitor is 3 units (1.02 pF) in place of 5, which
-          brings the trim point at typ and 20 MHz to 1.247 V and the loop's
-          power to 3.74 mW on the core with the isolated banks. Bands 2, 1
-          and 0 keep their units, because the wiring is a smaller part of
-          their nodes and the plates of the closed switches are on vdd.
+:Fix:     The band-3 capacitor is 3 units (1.02 pF) in place of 5. On the
+          final core the trim point at typ and 20 MHz is 1.280 V and the
+          locked loop draws 3.95 mW. Bands 2, 1 and 0 keep their units,
+          because the wiring is a smaller part of their nodes and the plates
+          of the closed switches are on vdd. With 4 units the trim point was
+          1.350 V, with 3 units 1.247 V, both on a core whose rows were not
+          yet isolated. The schematic of the core has no wiring, so its own
+          trim point at typ and 20 MHz is now 1.027 V.
+
+8.3 Slave 5.9 % from the master after the rows were isolated
+------------------------------------------------------------
+
+:Symptom: Once master and slave were isolated, the ``pair`` bench on the
+          extracted core gave +5.85 % at typ and 20 MHz and +0.80 % at
+          5 MHz, with every master and slave net within 0.7 fF of its twin.
+:Cause:   The tap track lay beside out and nda in both channels (49 fF to
+          out, 19.5 fF to nda, 6.3 fF to the dummy's nd). The cascode keeps
+          the tap's load off the section, but not a capacitor around it. The
+          master's tap drains into a follower pair and swings by a few
+          hundred mV at fref, while the slave's sits on the 50 ohm summing
+          node, so the coupling acted on the master alone. With the tap's
+          capacitors removed from the extracted netlist the error was
+          -0.06 %.
+:Fix:     The tap is the outermost track of each channel, between shields,
+          with grounded Metal1 over the tap branch's gates and a grounded
+          Metal2 strap beside its drain straps. Every coupling of tap to a
+          section node is under 0.3 fF, and the pair error is +0.04 % at
+          20 MHz and -0.06 % at 5 MHz.

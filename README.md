@@ -7,7 +7,7 @@ The master is an all-pass rather than a low-pass or band-pass filter. Its gain s
 ## Block diagram
 
 ```
-ref ────► ref_input ─► prefilter ─► mi ─┐   section_pair (band capacitors switched inside)
+ref ────► ref_input ─► prefilter ─► mi ─┐   section_pair (drawn section_core, banks inside)
                                         ├─► master all-pass ─► mo ─► tap dummy + preamp
 sig_in ─► sig_input ──────────────► si ─┼─► slave  all-pass  ─► so ─► tap dummy + replica preamp
                                         │        slave tap current ──────────────────────► sig_out
@@ -20,31 +20,34 @@ While vtune is below the converter's threshold, a small `acquisition` block rais
 
 ## Results
 
-All figures below come from the schematic (estimated wire loads, kit junction areas). They come from the clean-clone run of `.ci/run` on commit 416ad50, whose sign-off part ran every row's runs (schematic, fixed-seed mismatch samples) in 10.3 minutes on 8 cores (80 core-minutes, the whole script 11.3 minutes) and failed only on the rows listed in `signoff/pending`. No figure comes from an extracted layout yet, and the model is not built yet.
+The figures below come from the clean-clone run of `.ci/run` on commit d0dd1d7. Every bench ran with the drawn core `section_core` as extracted from its layout (capacitance only) and every other block as schematic with estimated wire loads, over fixed-seed mismatch samples. The sign-off of the whole circuit took 16.3 minutes on 8 cores (127 core-minutes for its rows), the whole script 18.3 minutes, and it failed only on the rows listed in `signoff/pending`. The drawn core's own configuration, `signoff/section_core.toml`, passed: DRC, LVS, extraction, the pair diagnostic and its planted layout fault. The model is not built yet.
 
 | Row | Limit | Worst | Where | Status |
 |-----|-------|-------|-------|--------|
-| tracking | within +-3 % | +1.54 % | slow_hot 20 MHz, sample 1 (-1.48 to +1.54 % over the 40 samples) | met on the schematic |
-| lock_time | at most 40 us | 15.5 us | slow_hot 20 MHz from the low rail (5.4 to 15.2 us elsewhere) | met |
-| delay_ripple | at most 0.5 % | 0.065 % | slow_hot 5 MHz | met |
-| gain_flatness | at most 0.4 dB | 0.32 dB | typ 20 MHz, sample 5 | met |
-| dynamic_range | at least 60 dB | 55.5 dB | fast_cold 20 MHz, 93 mV peak at so over 110 uV (57.6 to 59.9 dB at the other corners at 20 MHz, 62.4 to 66.0 dB at 5 MHz) | missed |
-| loop_phase_margin | at least 60 deg | 67.5 deg | fast_cold 20 MHz, crossover 156 kHz (51 to 61 kHz at slow_hot) | met |
-| follower_phase_margin | at least 60 deg | 91.3 deg | fast_cold (91.3 to 101.5 deg) | met |
-| power | at most 4 mW | 3.90 mW | typ 20 MHz | met |
-| function_typ | within +-3 % | -0.08 % | typ 20 MHz from the low rail | met |
-| function | within +-3 % | -0.25 % | fast_cold 20 MHz from the high rail (-0.25 to +0.08 % over the 16 points) | met |
-| startup | at most 40 us | 17.5 us | slow_hot 20 MHz (5.6 to 9.5 us at the other corners) | met |
+| tracking | within +-3 % | -1.21 % | fast_cold 20 MHz, sample 1 (-1.21 to +0.67 % over the 40 samples) | met, extracted core |
+| lock_time | at most 40 us | 15.5 us | slow_hot 20 MHz from the low rail (5.4 to 13.9 us elsewhere) | met, extracted core |
+| delay_ripple | at most 0.5 % | 0.070 % | slow_hot 5 MHz | met, extracted core |
+| gain_flatness | at most 0.4 dB | 0.20 dB | fast_cold 20 MHz, sample 5 | met, extracted core |
+| dynamic_range | at least 60 dB | 56.1 dB | fast_cold 20 MHz, 96 mV peak at so over 107 uV (57.6 to 60.0 dB at the other corners at 20 MHz, 62.3 to 65.5 dB at 5 MHz) | missed, extracted core |
+| loop_phase_margin | at least 60 deg | 67.0 deg | fast_cold 20 MHz, crossover 161 kHz (56 to 66 kHz at slow_hot) | met, extracted core |
+| follower_phase_margin | at least 60 deg | 91.3 deg | fast_cold (91.3 to 101.5 deg) | met, extracted core |
+| power | at most 4 mW | 3.95 mW | typ 20 MHz | met, extracted core |
+| function_typ | within +-3 % | +0.06 % | typ 20 MHz from the low rail | met, extracted core |
+| function | within +-3 % | +0.12 % | slow_hot 20 MHz from the low rail (-0.10 to +0.12 % over the 16 points) | met, extracted core |
+| startup | at most 40 us | 17.6 us | slow_hot 20 MHz (5.5 to 9.5 us at the other corners) | met, extracted core |
 | model_agreement | at most 1 pp | not measured | model not built | open |
-| lock_40mhz (stretch) | within +-3 % | +0.39 % | typ 40 MHz | stretch, gates nothing |
-| pair_mismatch (own) | sigma at most 0.92 % | 0.49 % | slow_hot 5 MHz (0.30 to 0.49 % at the eight points) | met |
-| detector_zero (own) | within +-0.3 % | +0.044 % | typ 5 MHz | met |
-| dynamic_range_band3_bottom (own) | at least 60 dB | 54.2 dB | fast_cold 13.1 MHz (54.7 to 57.1 dB at the other corners) | missed |
-| tracking_harmonics (own) | within +-3 % | -0.27 % | fast_cold 20 MHz, 3rd at 117 and 5th at 34 degrees (-0.27 to +0.06 %) | met |
-| tap_gain (own) | within +-2 % | -1.52 % | fast_cold 20 MHz (-1.52 to -0.94 % at the eight points) | met |
-| tap_thd (own) | at most 1 % | 0.92 % | typ 20 MHz (0.39 to 0.92 % at the eight points) | met |
+| lock_40mhz (stretch) | within +-3 % | +0.22 % | typ 40 MHz | stretch, gates nothing |
+| pair_mismatch (own) | sigma at most 0.92 % | 0.76 % | fast_cold 5 MHz (0.43 to 0.76 % at the eight points) | met, extracted core |
+| detector_zero (own) | within +-0.3 % | +0.044 % | typ 5 MHz | met, schematic (no drawn block) |
+| core_mo_so (own) | at most 4 fF | 0.06 fF | extracted netlist of `section_core` | met, extracted core |
+| core_mi_si (own) | at most 4 fF | 0.10 fF | extracted netlist of `section_core` | met, extracted core |
+| dynamic_range_band3_bottom (own) | at least 60 dB | 54.1 dB | fast_cold 13.1 MHz (54.7 to 57.1 dB at the other corners) | missed, extracted core |
+| tracking_harmonics (own) | within +-3 % | -0.12 % | slow_hot 5 MHz, 3rd at 117 and 5th at 34 degrees (-0.12 to +0.09 %) | met, extracted core |
+| tap_gain (own) | within +-2 % | -1.49 % | fast_cold 20 MHz (-1.49 to -0.95 % at the eight points) | met, extracted core |
+| tap_thd (own) | at most 1 % | 0.94 % | slow_hot 20 MHz (0.54 to 0.94 % at the eight points) | met, extracted core |
+| pair_layout (drawn core) | within +-0.3 % | +0.10 % | slow_hot 20 MHz, no mismatch (-0.06 to +0.10 % over typ, slow_hot and fast_cold) | met, extracted core |
 
-Against the run on commit cbd5b3d, power fell from 5.38 to 3.90 mW. The converters carry their V2 replica at half current, the preamps run at half current into twice the load, the references to the converters and the follower are 5 uA, the band-3 capacitor and the core's PMOS area are 5 % smaller, and the class-A input stage lost two thirds of its level-shift current. The tap current now follows the current into si within 1.5 % with 0.4 to 0.9 % THD, where it was 8 % low with 3.7 % THD. The dynamic range is still missed: the class-A input stage reaches 1 % THD first, and two class-AB versions were built and not adopted (`doc/failures.rst`, section 7). The loop and start-up runs are shorter, and the whole CI script took 11.3 minutes.
+The core is drawn as a common-centroid pair by a KLayout script (`layout/`). Its first drawn version passed DRC and LVS but put the slave 55 % off the master in the locked loop, because master and slave wires ran side by side and both sections carry fref. The master's and the slave's wiring now run in separate channels and shielded capacitor columns, with 0.32 fF between them in all. The drawn wiring also added about a third to the band-3 capacitor node, so the band-3 capacitor is 3 units in place of 5, which holds the power at 3.95 mW. Section 6 of the datasheet gives the drawn core, and section 8 of the design failures the three failures met on the way. The dynamic range is still missed: the class-A input stage reaches 1 % THD first (design failures, section 7).
 
 ## Commands
 
@@ -56,7 +59,7 @@ The tests, which are what CI runs (`.ci/run` installs what they need and calls t
 
     make test
 
-`make test` runs the unit tests of the measurement scripts and design tools with pytest, prints `signoff/pending`, and then runs `signoff run` on each configuration in `signoff/`.
+`make test` runs the unit tests of the measurement scripts and design tools with pytest, draws the layout of the core (`make gds`), prints `signoff/pending`, and then runs `signoff run` on each configuration in `signoff/`: `hueco_bias.toml` for the whole circuit with the extracted core in place, and `section_core.toml` for the drawn core alone (DRC, LVS, extraction and the pair diagnostic).
 
 Design runs outside CI, each writing its result into `doc/`:
 
@@ -66,6 +69,7 @@ Design runs outside CI, each writing its result into `doc/`:
 | `make crossings` | Each block's shortest bench at the crossings of the corner ranges (`tools/crossing.py`) |
 | `make -k step` | A 1 % step of fref in the locked loop, beside the `loopgain` bench |
 | `make plots` | The lock transients of the datasheet, from the loop runs of the last whole sign-off run |
+| `make layout_plot` | The picture of the drawn core in `doc/plots/` |
 
 ## Required tools
 
@@ -73,6 +77,8 @@ Design runs outside CI, each writing its result into `doc/`:
 |------|-----|
 | `signoff` | The project's sign-off. It runs every bench at every corner and mismatch sample and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. |
 | ngspice 45 with the OSDI PSP models | All simulation |
+| KLayout 0.30 with the PDK's PCells | Draws the layout of `section_core` and its picture |
+| Magic and Netgen | Extraction and LVS, run by `signoff` |
 | IHP SG13G2 PDK under `$PDK_ROOT` | Device models |
 | Python 3 with numpy, pytest and matplotlib | Measurement scripts, their tests and the datasheet plots |
 
@@ -82,7 +88,8 @@ Design runs outside CI, each writing its result into `doc/`:
 |--------|----------|
 | `circuits/` | One subcircuit a block, with the reason for each size beside the device |
 | `benches/` | Plain ngspice decks and the measurement scripts they call |
-| `signoff/` | The sign-off configuration, the locked limits and the pending list |
+| `layout/` | The KLayout script that draws `section_core`, with its rows and banks |
+| `signoff/` | The two sign-off configurations, the locked limits and the pending list |
 | `tests/` | Unit tests of the measurement scripts and tools, planted faults, test cases |
 | `doc/` | Datasheet, design review, design failures and plots |
 | `tools/` | Plot generator for the datasheet, the contribution-table and crossing tools |
