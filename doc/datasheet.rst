@@ -112,7 +112,7 @@ adds about 0.35 pF to each section's capacitor node, and in band 3, where
 every switch is open, the floating bottom plates add about as much again
 through their own wiring. The band-3 capacitor is therefore 3 units in place
 of the 1.71 pF of the schematic design, which puts the master's trim point at
-typ and 20 MHz at 1.280 V on the extracted core, against 1.264 V on the
+typ and 20 MHz at 1.280 V on the extracted core, against 1.276 V on the
 schematic design (section 6). The other capacitors keep their units. The
 table gives the units and the capacitance of the bank alone.
 
@@ -893,7 +893,9 @@ core as it now stands has no wiring and 3 units of band-3 capacitor; its
 figures come from ``signoff sim --schematic`` design runs on the same circuit
 files (commit cde1464). The schematic design of commit 416ad50 had 1.71 pF and
 estimated wire loads; its figures come from the clean-clone run on that
-commit. The kit draws mismatch in netlist order and the extracted core has its
+commit, where the nominal ones are those of the run from the low rail (row
+``function``, which on the extracted core reads -0.10 and +0.06 % as well).
+The kit draws mismatch in netlist order and the extracted core has its
 devices in halves and fingers, so a sample number picks other draws in each
 netlist, and only the spread compares.
 
@@ -924,7 +926,7 @@ netlist, and only the spread compares.
    * - Trim point at 20 MHz
      - 1.280 V
      - 1.027 V
-     - 1.264 V
+     - 1.276 V
 
 The schematic with no wiring has 0.7 pF less on each capacitor node in band 3,
 so it locks at a lower tuning voltage and overdrive, where the core's

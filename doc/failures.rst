@@ -903,8 +903,9 @@ removed.
 --------------------------------------------------
 
 :Symptom: With the first drawn core the master's trim point at typ and
-          20 MHz rose from 1.264 to 1.502 V, and the locked loop drew
-          5.41 mW, against 3.90 mW on the schematic.
+          20 MHz rose to 1.502 V, from 1.264 V on the schematic of the same
+          circuit (``pair`` bench, commit 9c7cd08), and the locked loop drew
+          5.41 mW, against 3.90 mW on the schematic of commit 416ad50.
 :Cause:   The drawn wiring adds about 0.35 pF to each lp node. In band 3
           every band switch is open, so the bottom plates float, and their
           own wiring capacitance (about 0.4 pF together) acts in series with
