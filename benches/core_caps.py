@@ -38,6 +38,8 @@ def node_capacitance(lines):
     """Sum of every capacitor on each node, in fF."""
     total = {}
     for words in lines:
+        if words[0].startswith("+"):
+            raise NetlistError(f"continuation line not read: {' '.join(words)}")
         if not words[0].lower().startswith("c"):
             continue
         if len(words) < 4:

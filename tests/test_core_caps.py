@@ -61,6 +61,7 @@ def test_netlist_from_environment():
     ("Cw2 si vss 1.5e-15\n", ""),
     (".ends section_core", ""),
     (".subckt section_core", ".subckt section_pair"),
+    ("Cw4 so vss 7.5e-15", "Cw4 so vss 7.5e-15\n+ m=2"),
 ])
 def test_garbled_netlist_fails(tmp_path, old, new):
     broken = tmp_path / "broken.spice"
