@@ -9,7 +9,7 @@ CORNER   ?= typ
 KLAYOUT  ?= KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -t
 GDS      := build/gds/section_core.gds
 
-.PHONY: all test unit gds signoff loop pending plots layout_plot tables crossings step step_loop step_loopgain clean
+.PHONY: all test unit gds signoff loop pending plots layout_plot tables crossings bands step step_loop step_loopgain clean
 
 all: test
 
@@ -124,6 +124,21 @@ crossings: $(GDS)
 	  done; \
 	done
 	@cat doc/results/crossings.txt
+
+# ------------------------------------------------------------------------------
+# Tuning range of each band, design run outside CI
+# ------------------------------------------------------------------------------
+BAND_CORNERS := typ slow_hot slow_cold fast_cold
+
+bands: $(GDS)
+	@mkdir -p doc/results
+	@echo "# make bands: master f90 in MHz with vctrl at 0 V (low) and at vdd (high), extracted core, bands bench" > doc/results/bands.txt
+	@for corner in $(BAND_CORNERS); do \
+	  line=$$($(SIGNOFF) sim signoff/hueco_bias.toml bands -j 1 --corner $$corner --out build/bands/$$corner | grep '^bands '); \
+	  case "$$line" in *f90_high_b0=*) echo "$$line" >> doc/results/bands.txt ;; \
+	    *) echo "bands $$corner failed: $$line" >&2; exit 1 ;; esac; \
+	done
+	@cat doc/results/bands.txt
 
 # The plots are drawn from the loop runs of the last whole signoff run.
 RUNS := build/signoff/hueco_bias/spec/loop

@@ -6,7 +6,7 @@
 
 .param fref=20e6 vhold=1.4 amp=0.2 lhold=1G
 .param ftone={fref/5} tsettle={1u+1/ftone} tstop={tsettle+3/ftone}
-.param vband1={fref > 8.2e6 ? vdd : 0} vband0={(fref > 13e6 || (fref > 5.2e6 && fref <= 8.2e6)) ? vdd : 0}
+.include benches/band.inc
 .csparam fref={fref} ftone={ftone} tstop={tstop} tsettle={tsettle}
 .option method=gear reltol=1e-4
 

@@ -5,7 +5,7 @@
 .include circuits/hueco_bias.spice
 
 .param fref=20e6 vhold=1.4
-.param vband1={fref > 8.2e6 ? vdd : 0} vband0={(fref > 13e6 || (fref > 5.2e6 && fref <= 8.2e6)) ? vdd : 0}
+.include benches/band.inc
 .csparam fref={fref}
 
 * ------------------------------------------------------------------------------

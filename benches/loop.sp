@@ -11,7 +11,7 @@
 .param probe={(vstart >= 0 && fref < 6e6) ? 1 : 0}
 .param tstop={vstart < 0 ? (fstep != 0 ? 20u : 11u) : (probe ? 41u : 34u)}
 .param fprobe={probe ? 0.8*fref : 0} tswitch={probe ? tstop-5u : tstop} tmax={1/(25*fref)}
-.param vband1={fref > 8.2e6 ? vdd : 0} vband0={(fref > 13e6 || (fref > 5.2e6 && fref <= 8.2e6)) ? vdd : 0}
+.include benches/band.inc
 .option method=gear reltol=1e-4
 .csparam fstep={fstep} tstep={tstep} vstart={vstart} fref={fref} fprobe={fprobe} tstop={tstop} tswitch={tswitch} vsupply={vdd} tmax={tmax}
 

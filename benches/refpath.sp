@@ -5,7 +5,7 @@
 .include circuits/hueco_bias.spice
 
 .param fref=20e6 vhold=1.4 lhold=1G acref=0.2 h1=0.2 h3=0.005 h5=0.005 p3=117 p5=34
-.param vband1={fref > 8.2e6 ? vdd : 0} vband0={(fref > 13e6 || (fref > 5.2e6 && fref <= 8.2e6)) ? vdd : 0}
+.include benches/band.inc
 .param tsettle={1.5u + 10/fref} tstop={tsettle + 8/fref}
 .csparam fref={fref} tstop={tstop} tsettle={tsettle} h3={h3} h5={h5}
 .option method=gear reltol=1e-4

@@ -4,7 +4,9 @@
 * Control lines for a deck's .control block. The deck sets trim_out and
 * trim_in (the section's nodes under xdut), trim_tol (relative error of f90)
 * and the vector fref, and reads the trim from the vector mid. The search
-* bisects until it has seen both signs, then takes Illinois steps.
+* bisects until it has seen both signs, then takes Illinois steps. A search
+* that has not converged voids the run, since it would leave the section
+* off its 90-degree point, at the floor or the clamp.
 let vlo = 0.4
 let vhi = 2.8
 let elo = 0
@@ -56,4 +58,10 @@ while count < 14
     end
   end
   let count = count + 1
+end
+
+* convergence
+if count >= 14
+  echo "Error: trim of $trim_out did not converge, f90 - fref = $&emid Hz at $&mid V"
+  quit 1
 end

@@ -6,6 +6,8 @@
 * f90 = fref / tan(-phase/2) is nearly linear in vctrl, so few operating points
 * are needed, and each costs seconds of gmin stepping. A phase beyond
 * -180 degrees counts as f90 = fref/10, which still drives the search upward.
+* A search that has not converged voids the run, since the master would
+* then start at the floor or the clamp instead of its 90-degree point.
 let vnext = 0.4*vsupply
 set vp = "$&vnext"
 set va = 0
@@ -55,4 +57,10 @@ repeat 7
   if abs($fb - fref) < 1e-4*fref
     break
   end
+end
+
+* convergence
+if abs($fb - fref) >= 1e-4*fref
+  echo "Error: trim did not converge, f90 = $fb Hz at $vb V"
+  quit 1
 end
