@@ -110,7 +110,7 @@ CROSSING_BENCHES := pair:fref=5e6 multiplier:fref=20e6 integrator: follower: \
 
 crossings: $(GDS)
 	@mkdir -p doc/results
-	@echo "# make crossings: tools/crossing.py on a typ run of each bench, schematic" > doc/results/crossings.txt
+	@echo "# make crossings: tools/crossing.py on a typ run of each bench, extracted section_core, other blocks schematic" > doc/results/crossings.txt
 	@for bench in $(CROSSING_BENCHES); do \
 	  name=$${bench%%:*}; at=$${bench#*:}; \
 	  $(SIGNOFF) sim signoff/hueco_bias.toml $$name -j 1 --corner typ --samples 0 $${at:+--at $$at} \

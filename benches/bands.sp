@@ -68,10 +68,17 @@ while code < 4
       quit 1
     end
     let fmhz = f90/1e6
+    let itune = 1e6*(@n.xdut.xpair.xconvm.xmrt1.nsg13_hv_pmos[ids] + @n.xdut.xpair.xconvm.xmrt2.nsg13_hv_pmos[ids])
     if side = 0
       echo "f90_low_b$&code = $&fmhz"
+      if code = 0
+        echo "itune_low_ua = $&itune"
+      end
     else
       echo "f90_high_b$&code = $&fmhz"
+      if code = 0
+        echo "itune_high_ua = $&itune"
+      end
     end
     destroy
     let side = side + 1

@@ -2,11 +2,13 @@
 * acquisition.spice   prefilter lift below the converter threshold
 * ------------------------------------------------------------------------------
 * Below Vtc the prefilter's poles follow the master down to its floor. At
-* slow_hot and 20 MHz mi then falls to about 12 mV, the quads stop switching
-* and the loop climbs at 35 mV/us. XMlx pulls on the master converter's V2
-* copy, which feeds the prefilter alone, while Mc is off. XMlc takes the
-* reference over once Mc carries about 3 uA, under a third of its 10 uA at the
-* lowest lock point (5 MHz, fast_cold), so XMlx is off at every lock point.
+* slow_hot and 20 MHz mi would then fall so far that the quads stop switching
+* and the loop climbs slowly. XMlx pulls on the master converter's V2 copy,
+* which feeds the prefilter alone, while Mc is off. XMlc takes the reference
+* over once Mc carries about 3 uA. At 5 and 20 MHz Mc carries at least 11.8 uA
+* (fast_cold, where Itune is lowest), and XMlx is off. Near the band bottoms at
+* fast_cold Mc carries 1.9 to 2.6 uA at lock and XMlx still pulls up to 1.7 uA,
+* which moves only the prefilter's poles.
 
 .subckt acquisition vdd vss vtune v2c ib
 

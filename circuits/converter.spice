@@ -29,8 +29,12 @@ XCd     v2n  vdd  cap_cmim w=18.4u l=18.4u                 $ 0.5 pF, V2 pole nea
 * ------------------------------------------------------------------------------
 * Square-law V-to-I
 * ------------------------------------------------------------------------------
+* The floor sets each band's lowest 90-degree frequency, 1.6 times higher at
+* fast_cold than at slow_hot. It is kept 11 to 15 % below the band table's
+* lower edges at fast_cold, and high enough at slow_hot that the master's
+* input node still passes a 20 MHz reference to the detector at the low rail.
 XMc     v2n  vtune vss vss  sg13_hv_nmos w=12.7u l=17u     $ Kc 42 uA/V2 at 216 um2 for matching
-XMNf    v2n  vfl  vss  vss  sg13_hv_nmos w=9.8u l=22.4u    $ floor 8.75 uA at 220 um2, w0 near a quarter of the band top
+XMNf    v2n  vfl  vss  vss  sg13_hv_nmos w=8u  l=27.4u     $ floor 6.6 uA at typ, 220 um2 for matching
 
 * ------------------------------------------------------------------------------
 * Copies for loads outside the pair

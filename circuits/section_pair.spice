@@ -60,7 +60,7 @@ XCvt    vts  vss  cap_cmim w=82u l=82u                     $ 10 pF, its own kT/C
 * each converter, the floors differed through five devices and the two 10 uA
 * references, which took 0.47 % sigma of the pair's tracking at fast_cold 5 MHz.
 XMPf    vfl  ibm  vdd  vdd  sg13_hv_pmos w=2u  l=4u        $ 2.5 uA from the master's reference
-XMNfl   vfl  vfl  vss  vss  sg13_hv_nmos w=2.8u l=22.4u    $ XMNf's W/L over 3.5, so each floor is 8.75 uA
+XMNfl   vfl  vfl  vss  vss  sg13_hv_nmos w=3.43u l=27.4u   $ XMNf's L, W/L 0.125 against 0.29, so each floor is 2.3 times XMPf's current
 XCfl    vfl  vss  cap_cmim w=26u l=26u                     $ 1 pF keeps the slave's V2 signal off the master
 
 * ------------------------------------------------------------------------------

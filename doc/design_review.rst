@@ -313,3 +313,9 @@ named.
        extracted core in place, 129 core-minutes for the rows and
        18.3 minutes (134 core-minutes) for the whole CI script on 8 cores,
        clean-clone run on commit d0dd1d7.
+   * - R22
+     - Fast_cold, 13.1, 8.3 and 5.3 MHz from the low rail. The floor held
+       the master above the table's lower edges, up to +10.8 %.
+     - serious
+     - Floor at two thirds, 6.6 uA at typ.
+     - Own rows ``band_bottoms`` and ``band_tops``.

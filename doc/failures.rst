@@ -941,3 +941,49 @@ removed.
           Metal2 strap beside its drain straps. Every coupling of tap to a
           section node is under 0.3 fF, and the pair error is +0.04 % at
           20 MHz and -0.06 % at 5 MHz.
+
+9 Band edges
+============
+
+The figures of this section come from ``signoff sim`` design runs with the
+extracted ``section_core`` in place, nominal unless samples are named, and
+from scratch copies of their run folders where a note says so.
+
+9.1 Band bottoms above the band table at fast_cold
+--------------------------------------------------
+
+:Symptom: With the band chosen from the band table, the whole loop from the
+          low rail at fast_cold read +7.54, +6.36 and +10.77 % at 13.1, 8.3
+          and 5.3 MHz (row ``band_bottoms``, circuit of commit d0dd1d7), with
+          vctrl at the integrator's bottom. The rows at 5 and 20 MHz lie far
+          from the band ends, and the ``dr`` run at fast_cold and 13.1 MHz had
+          trimmed its slave to the floor without failing, since its search
+          stopped after a fixed count.
+:Cause:   The converter's floor, 10.2 uA at typ, held the master's lowest
+          90-degree frequency at 13.9, 8.8 and 5.8 MHz in bands 3, 2 and 1 at
+          fast_cold (``bands`` bench), above the table's lower edges of 13,
+          8.2 and 5.2 MHz. At one floor current that frequency is 1.6 times
+          higher at fast_cold than at slow_hot, and the band edges had been
+          chosen before the floor was raised (note 6.1).
+:Tried:   The floor at half its current put the band bottoms at fast_cold at
+          9.4, 5.9 and 3.9 MHz, but from the low rail at slow_hot and 20 MHz
+          the loop had not locked after 34 us (-19.8 %). In a scratch copy of
+          that run, mi carried 20.5 mV against 45 mV with the former floor and
+          the multiplier ports 107 against 241 mV, because the master's input
+          node at the floor adds about 50 degrees of lag at 20 MHz, against
+          28 degrees before. The quads then no longer switch, and vctrl climbed
+          at about 50 mV/us. At 0.57 of the former current that lock took
+          27.4 us, and at two thirds 22.1 us, against 15.5 us before. The
+          crossover at fast_cold and 20 MHz rose from 161 kHz to 203, 198
+          and 190 kHz, with margins of 61.9, 62.5 and 63.4 degrees, because
+          Mc carries more of Itune at the same lock point.
+:Fix:     The floor is two thirds of its former current, 6.6 uA at typ
+          (6.5 to 6.7 uA over the corners), with XMNf at the same area and
+          overdrive. The band bottoms at fast_cold are 11.05, 6.96 and
+          4.62 MHz, and each edge of the band table lies within 1.3 % of the
+          geometric middle of the overlap of its two bands over the four
+          corners, so the table was kept (datasheet, section 3.3). Rows
+          ``band_bottoms`` and ``band_tops`` hold the whole loop at the
+          table's edges, and both trim searches now void their run when they
+          have not converged. The drawn core is unchanged, since the floor
+          devices lie outside it.
