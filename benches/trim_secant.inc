@@ -6,8 +6,10 @@
 * f90 = fref / tan(-phase/2) is nearly linear in vctrl, so few operating points
 * are needed, and each costs seconds of gmin stepping. A phase beyond
 * -180 degrees counts as f90 = fref/10, which still drives the search upward.
-* A search that has not converged voids the run, since the master would
-* then start at the floor or the clamp instead of its 90-degree point.
+* Near a band top f90 bends over and the secant creeps up from below, so
+* 40 MHz at typ takes eight points. A search that has not converged voids the
+* run, since the master would then start at the floor or the clamp instead of
+* its 90-degree point.
 let vnext = 0.4*vsupply
 set vp = "$&vnext"
 set va = 0
@@ -15,7 +17,7 @@ set fa = 0
 set vb = 0
 set fb = 0
 set count = 0
-repeat 7
+repeat 10
   alter vhold dc = $vp
   ac lin 1 $&fref $&fref
   let ph = cphase(v(xdut.mo)/v(xdut.mi))

@@ -24,6 +24,14 @@ total is the pair's own sigma. They take in the prefilter, sig_input and the
 bias block besides the section pair, because the bias block's copies feed
 each converter's reference.
 
+The tables were not made again on the drawn core, nor after the converter's
+floor was cut to two thirds of its current (failure note 9.1). XMNf kept its
+area and overdrive, so its share, 0.049 % a device at fast_cold and 5 MHz in
+the table below, is expected to fall by about a third, while Mc now carries
+more of Itune. That is an estimate from the sizes, not a table. The pair's
+sigma over the fixed-seed samples of the last clean-clone run, row
+``pair_mismatch`` in section 4 of the datasheet, stands in for it.
+
 2 Section pair
 ==============
 

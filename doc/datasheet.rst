@@ -82,10 +82,13 @@ devices, which sets v2n. Every core branch then rests at Itune and
 
     w0 = 1/(RC) = 4 sqrt(K Kc) (vtune - Vtc) / C,
 
-linear in vtune. An 8.75 uA floor holds the master's 90-degree frequency near
-a quarter of its band top at the low rail, so that the detector still sees a
-usable reference there. The floor devices of master and slave share one gate
-line, so the two floors differ only by their own mismatch. At the high rail a
+linear in vtune. A floor of 6.6 uA at typ (6.5 to 6.7 uA over the corners)
+is added to Itune and sets the lowest 90-degree frequency of each band
+(section 3.3). It must lie below the band table's lower edges at fast_cold,
+and at slow_hot it must leave the master's input node fast enough at the low
+rail to pass a 20 MHz reference to the detector, or lock from that rail
+slows. The floor devices of master and slave share one gate line, so the two
+floors differ only by their own mismatch. At the high rail a
 follower holds v2n at a replica of the core's NMOS mirror, so V2 stops where
 the core would leave saturation at any supply and corner. Copies of V2 and of
 the sections' quiescent level at Itune/8 (``v2c`` and ``mid``) feed the
@@ -98,23 +101,19 @@ low-pass outside the loop, which keeps the follower's noise off so.
 
 The capacitor is switched in four bands, coded in binary on band1 and band0,
 by PMOS switches on the bottom plates inside each section. The switches
-decode the code themselves. A bench or a user selects the band from fref as
-below. The gated frequencies, 5 and 20 MHz, were placed at 87 % of the top of
-their bands at slow_hot and 3.0 V, where the headroom clamp limits the range.
-Band 3 has since been trimmed by 5 % of its capacitance, with the core PMOS
-scaled to 95 % of their area at the same W/L, which cuts every current that
-follows Itune at 20 MHz by about 10 %. By that ratio 20 MHz now sits near 83 %
-of the top of band 3 at slow_hot, an estimate that no run has measured. Band
-2 keeps its total capacitance.
+decode the code themselves. A bench or a user selects the band from fref by
+the band table below. At slow_hot 20 MHz sits at 79 % of the top of band 3
+and 5 MHz at 85 % of the top of band 0, where the headroom clamp limits the
+range.
 
 The banks are drawn as 15 um cap_cmim units (0.34 pF each). The drawn wiring
 adds about 0.35 pF to each section's capacitor node, and in band 3, where
 every switch is open, the floating bottom plates add about as much again
 through their own wiring. The band-3 capacitor is therefore 3 units in place
-of the 1.71 pF of the schematic design, which puts the master's trim point at
-typ and 20 MHz at 1.280 V on the extracted core, against 1.276 V on the
-schematic design (section 6). The other capacitors keep their units. The
-table gives the units and the capacitance of the bank alone.
+of the 1.71 pF of the schematic design, which holds Itune at typ and 20 MHz
+near that design's value (section 6.3). The other capacitors keep their
+units. The band table gives the units, the capacitance of the bank alone and
+the range of fref that selects each band.
 
 .. list-table::
    :header-rows: 1
@@ -141,11 +140,11 @@ table gives the units and the capacitance of the bank alone.
      - 33 units, 11.22 pF
      - 5.2 MHz and below
 
-The band edges of the master, with vctrl held at 0 V and at vdd, are given in
-MHz below for each corner. They come from design runs of the ``pair`` bench on
-the schematic, before the floor was raised to 17.5 uA and before the core was
-drawn, so the lower edges are now higher. They were not measured again on the
-extracted core.
+The range of the master's 90-degree frequency in each band, with vctrl held
+at 0 V and at vdd, is given in MHz below for each corner, with Itune at
+either end. It comes from ``make bands`` (the ``bands`` bench) on commit
+3b05b66, with the extracted core, and is kept in ``doc/results/bands.txt``.
+The lower ends are set by the floor and the upper ends by the headroom clamp.
 
 .. list-table::
    :header-rows: 1
@@ -156,31 +155,43 @@ extracted core.
      - Band 1
      - Band 2
      - Band 3
-     - Itune at the top
+     - Itune at 0 V and at vdd
    * - typ
-     - 1.23 to 9.85
-     - 2.01 to 15.95
-     - 3.14 to 24.74
-     - 4.92 to 38.46
-     - 140 uA
+     - 2.21 to 10.08
+     - 3.57 to 16.21
+     - 5.52 to 25.01
+     - 9.06 to 41.30
+     - 6.6 and 142 uA
    * - slow_hot
-     - below 1 to 5.73
-     - 1.42 to 9.32
-     - 2.25 to 14.63
-     - 3.58 to 22.98
-     - 77 uA
+     - 1.60 to 5.87
+     - 2.61 to 9.53
+     - 4.10 to 14.93
+     - 6.92 to 25.21
+     - 6.5 and 79 uA
    * - slow_cold
-     - 1.25 to 7.85
-     - 2.13 to 13.32
-     - 3.25 to 20.18
-     - 5.18 to 32.02
-     - 89 uA
+     - 2.22 to 8.13
+     - 3.70 to 13.58
+     - 5.67 to 20.82
+     - 9.53 to 35.45
+     - 6.6 and 93 uA
    * - fast_cold
-     - 1.64 to 15.56
-     - 2.64 to 24.95
-     - 4.08 to 38.36
-     - 6.26 to 58.64
-     - 243 uA
+     - 2.89 to 15.90
+     - 4.62 to 25.38
+     - 6.96 to 38.28
+     - 11.05 to 61.60
+     - 6.7 and 244 uA
+
+Over the four corners, band 3 reaches 11.05 to 25.2 MHz, band 2 6.96 to
+14.9 MHz, band 1 4.62 to 9.53 MHz and band 0 2.89 to 5.87 MHz. Each edge of
+the band table lies within 1.3 % of the geometric middle of the overlap of
+its two bands, so every fref from 5 to 20 MHz lies at least 12 % inside its
+band at every corner. Own rows run the whole loop at the table's edges:
+``band_bottoms`` from the low rail at fast_cold at 13.1, 8.3 and 5.3 MHz,
+and ``band_tops`` from the high rail at slow_hot at 13, 8.2 and 5.2 MHz. In
+design runs of the ``pair`` bench with five mismatch samples at those six
+points, every master trim converged, and the pair error was at most 1.34 %
+(sigma 0.88 to 0.95 % at fast_cold, where Itune is 8.7 to 9.3 uA, and 0.42
+to 0.43 % at slow_hot).
 
 Before the band-3 trim, Itune at the gated points was 20.4 and 22.7 uA at
 fast_cold (5 and 20 MHz), 31 and 32 uA at typ and about 52 uA at slow_hot,
@@ -222,11 +233,16 @@ integrates the detector output on 10 pF into vctrl, and a two-stage Miller
 follower inside the loop (18 uA output stage) drives vtune.
 
 Below Vtc the prefilter's poles would follow the master down to its floor,
-and mi would fall to about 12 mV at slow_hot, too little to switch the quads.
-The ``acquisition`` block therefore pulls 3.8 uA from the prefilter's V2 copy
-while the converter's Mc is off. A copy of Mc releases it once Mc carries
-about 3 uA, a third of its current at the lowest lock point, so it is off at
-lock (failure note 6.12).
+and mi would fall too far at slow_hot to switch the quads (failure note
+6.12). The ``acquisition`` block therefore pulls 3.6 to 3.9 uA from the
+prefilter's V2 copy while the converter's Mc is off. A copy of Mc releases it
+once Mc carries about 3 uA. At 5 and 20 MHz Mc carries at least 11.8 uA
+(fast_cold), so the pull is off at lock. At the band bottoms at fast_cold
+(13.1, 8.3 and 5.3 MHz) Mc carries 1.9 to 2.6 uA and the block still pulls
+0.9 to 1.7 uA, which raises only the prefilter's poles. There, the
+reference's 3rd and 5th harmonics at -46 dBc and their worst phases moved
+the tracking error by at most 0.09 percentage points in design runs of the
+``loop`` bench.
 
 3.5 Signal input and tap output
 -------------------------------
@@ -313,7 +329,7 @@ budget, and the other blocks together 0.05 mA under theirs.
 =================
 
 Every figure below comes from the clean-clone run of the CI script on commit
-d0dd1d7 (section 5.1), with the drawn core ``section_core`` as extracted from
+3b05b66 (section 5.1), with the drawn core ``section_core`` as extracted from
 its layout (capacitance only) and every other block as schematic, with
 estimated wire loads and the kit's junction areas. That run failed only on the
 rows listed in ``signoff/pending``. The model does not exist yet. The table
@@ -332,16 +348,16 @@ names. The drawn core's own row, ``pair_layout``, is in section 6.
    * - tracking
      - within +-3 %
      - -1.21 %
-     - fast_cold 20 MHz, sample 1 (-1.21 to +0.67 % over 40 samples)
+     - fast_cold 20 MHz, sample 1 (-1.21 to +0.66 % over 40 samples)
      - met
    * - lock_time
      - at most 40 us
-     - 15.5 us
-     - slow_hot 20 MHz from the low rail (5.4 to 13.9 us elsewhere)
+     - 22.1 us
+     - slow_hot 20 MHz from the low rail (5.4 to 13.6 us elsewhere)
      - met
    * - delay_ripple
      - at most 0.5 %
-     - 0.070 %
+     - 0.055 %
      - slow_hot 5 MHz
      - met
    * - gain_flatness
@@ -352,12 +368,13 @@ names. The drawn core's own row, ``pair_layout``, is in section 6.
    * - dynamic_range
      - at least 60 dB
      - 56.1 dB
-     - fast_cold 20 MHz (57.6 to 60.0 dB at the other corners at 20 MHz, 62.3 to 65.5 dB at 5 MHz)
+     - fast_cold 20 MHz (57.6 to 60.0 dB at the other corners at 20 MHz, 62.5
+       to 65.6 dB at 5 MHz)
      - missed
    * - loop_phase_margin
      - at least 60 deg
-     - 67.0 deg
-     - fast_cold 20 MHz, crossover 161 kHz (56 to 66 kHz at slow_hot)
+     - 63.4 deg
+     - fast_cold 20 MHz, crossover 190 kHz (56 to 67 kHz at slow_hot)
      - met
    * - follower_phase_margin
      - at least 60 deg
@@ -376,13 +393,13 @@ names. The drawn core's own row, ``pair_layout``, is in section 6.
      - met
    * - function
      - within +-3 %
-     - +0.12 %
-     - slow_hot 20 MHz from the low rail (-0.10 to +0.12 % over the 16 points)
+     - +0.13 %
+     - slow_hot 20 MHz from the low rail (-0.12 to +0.13 % over the 16 points)
      - met
    * - startup
      - at most 40 us
-     - 17.6 us
-     - slow_hot 20 MHz (5.5 to 9.5 us at the other corners)
+     - 24.7 us
+     - slow_hot 20 MHz (6.3 to 11.0 us at the other corners)
      - met
    * - model_agreement
      - at most 1 pp
@@ -391,13 +408,13 @@ names. The drawn core's own row, ``pair_layout``, is in section 6.
      - open
    * - lock_40mhz (stretch)
      - within +-3 %
-     - +0.22 %
-     - typ 40 MHz
+     - +0.18 %
+     - typ 40 MHz (design run, see below)
      - stretch
    * - pair_mismatch
      - sigma at most 0.92 %
-     - 0.76 %
-     - fast_cold 5 MHz (0.43 to 0.76 % at the other points)
+     - 0.75 %
+     - fast_cold 5 MHz (0.42 to 0.70 % at the other points)
      - met
    * - detector_zero
      - within +-0.3 %
@@ -416,13 +433,14 @@ names. The drawn core's own row, ``pair_layout``, is in section 6.
      - met
    * - dynamic_range_band3_bottom
      - at least 60 dB
-     - 54.1 dB
-     - fast_cold 13.1 MHz (54.7 to 57.1 dB at the other corners)
+     - 53.6 dB
+     - fast_cold 13.1 MHz (54.8 to 57.2 dB at the other corners)
      - missed
    * - tracking_harmonics
      - within +-3 %
-     - -0.12 %
-     - slow_hot 5 MHz, 3rd at 117 and 5th at 34 degrees (-0.12 to +0.09 % over the eight points)
+     - -0.14 %
+     - slow_hot 5 MHz, 3rd at 117 and 5th at 34 degrees (-0.14 to +0.09 % over
+       the eight points)
      - met
    * - tap_gain
      - within +-2 %
@@ -432,13 +450,31 @@ names. The drawn core's own row, ``pair_layout``, is in section 6.
    * - tap_thd
      - at most 1 %
      - 0.94 %
-     - slow_hot 20 MHz (0.54 to 0.94 % over the eight points)
+     - slow_hot 20 MHz (0.53 to 0.94 % over the eight points)
+     - met
+   * - band_bottoms
+     - within +-3 %
+     - -0.41 %
+     - fast_cold 13.1 MHz from the low rail (-0.41, -0.23 and -0.09 % at 13.1,
+       8.3 and 5.3 MHz)
+     - met
+   * - band_tops
+     - within +-3 %
+     - +0.11 %
+     - slow_hot 13 MHz from the high rail (+0.11, +0.03 and +0.03 % at 13, 8.2
+       and 5.2 MHz)
      - met
 
 Rows marked as missed are open and listed, with their reasons, in
 ``signoff/pending``. The corners are typ (tt, 3.3 V, 27 C), slow_hot (ss,
 3.0 V, 105 C), slow_cold (ss, 3.0 V, -20 C) and fast_cold (ff, 3.6 V, -20 C),
 with the passive corners of the same side.
+
+The stretch row ``lock_40mhz`` gave no value in that run, because its trim
+search had not converged after seven points. The search now takes up to ten,
+and its figure comes from a ``signoff sim`` design run of the ``loop`` bench,
+which converged at the eighth point. The CI script was not run again for
+that change, which alters only searches that need more than seven points.
 
 The ``dr`` bench prints the peak signal at so and the noise beside each
 dynamic range, with the tap current's gain and THD at the same amplitude.
@@ -458,91 +494,91 @@ They are listed below for the same run.
    * - typ 5 MHz
      - 1813
      - 154
-     - 61.0
-     - 65.0
-     - -1.1
-     - 0.9
+     - 60.3
+     - 65.1
+     - -1.10
+     - 0.90
    * - typ 20 MHz
      - 1461
      - 125
-     - 117
+     - 116
      - 57.6
      - -1.39
      - 0.92
    * - slow_hot 5 MHz
      - 2418
      - 179
-     - 67.1
-     - 65.5
+     - 66.6
+     - 65.6
      - -1.19
-     - 0.54
+     - 0.53
    * - slow_hot 20 MHz
      - 2418
      - 184
-     - 131
+     - 130
      - 60.0
      - -1.44
      - 0.94
    * - slow_cold 5 MHz
      - 1948
      - 144
-     - 54.6
-     - 65.4
+     - 54.2
+     - 65.5
      - -0.95
      - 0.86
    * - slow_cold 20 MHz
      - 1461
      - 113
      - 105
-     - 57.6
+     - 57.7
      - -1.23
      - 0.94
    * - fast_cold 5 MHz
      - 1096
      - 107
-     - 57.7
-     - 62.3
+     - 56.7
+     - 62.5
      - -1.13
      - 0.82
    * - fast_cold 20 MHz
      - 1019
      - 96
-     - 107
+     - 106
      - 56.1
      - -1.49
-     - 0.9
+     - 0.90
    * - typ 13.1 MHz
      - 822
      - 93
-     - 114
-     - 55.2
+     - 113
+     - 55.3
      - -1.83
      - 1.05
    * - slow_hot 13.1 MHz
      - 1265
      - 130
      - 128
-     - 57.1
+     - 57.2
      - -1.77
      - 1.03
    * - slow_cold 13.1 MHz
      - 764
      - 79
      - 102
-     - 54.7
+     - 54.8
      - -1.62
      - 0.97
    * - fast_cold 13.1 MHz
-     - 616
-     - 73
-     - 101
-     - 54.1
-     - -1.86
-     - 0.98
+     - 573
+     - 70
+     - 103
+     - 53.6
+     - -1.96
+     - 1.04
 
 The tap rows are judged at 5 and 20 MHz. At 13.1 MHz, the bottom of band 3,
 the tap THD reads up to 1.05 % at typ, because the input current there
-carries 1.12 %. The noise targets of the plan (at most 97 uV at so) are met
+carries 1.11 %. The noise targets of the plan (at most 97 uV at so) are met
 at 5 MHz only. The split of the noise by block was measured on the schematic
 of commit 416ad50 and not again on the extracted core. There, at fast_cold
 and 20 MHz, the slave section gave 78.5 uV, ``sig_input`` 60.7 uV, the slave
@@ -566,8 +602,8 @@ what they measure.
    * - loop
      - Whole circuit, closed loop. Runs that judge the locked state start
        from the master's 90-degree point, found by a secant trim search by
-       AC with vctrl held, and run 11 us. Runs from a rail run 34 us. At
-       5 MHz a run from a rail lasts 41 us, and sig_in carries a probe tone
+       AC with vctrl held, and run 11 us. Runs from a rail run 34 us. Below
+       6 MHz a run from a rail lasts 41 us, and sig_in carries a probe tone
        at 0.8 fref in place of fref for the last 5 us. Every other run
        carries fref alone.
      - track_err_pct, lock_us, ripple_pct, power_mw
@@ -604,6 +640,10 @@ what they measure.
    * - refpath
      - ref_input and prefilter: amplitude at mi over tuning, harmonic ratios
      - design run only
+   * - bands
+     - Master's 90-degree frequency in each band with vctrl held at 0 V and
+       at vdd, and Itune at either rail
+     - design run only (``make bands``)
    * - bias_startup
      - Constant-gm core from a supply ramp
      - design run only
@@ -615,6 +655,12 @@ what they measure.
      - Command bench. Sums every wiring capacitor on mi, si, mo, so and
        the two lp nodes in the extracted netlist of ``section_core``
      - mo_diff_ff, mi_diff_ff, lp_diff_ff and each node's total
+
+Every bench takes its band code from fref by the band table of section 3.3,
+written once in ``benches/band.inc``. The trim searches of the ``loop``,
+``loopgain``, ``pair``, ``flat`` and ``dr`` benches void their run when they
+have not converged, so a section held at its floor or its clamp gives no
+figure.
 
 The tracking error is 100 (f90/fref - 1), where f90 = fref/tan(-phi/2) and phi
 is the phase of so against si at fref over the last 4 us of the run, or the
@@ -628,7 +674,7 @@ and that file have unit tests on synthetic signals in ``tests/``.
 5.1 Runs
 --------
 
-The figures of sections 4 and 6 come from one clean clone of commit d0dd1d7,
+The figures of sections 4 and 6 come from one clean clone of commit 3b05b66,
 on which the CI script ran the unit tests, drew the layout and ran both
 sign-off configurations on 8 cores with an empty HOME. The CPU time of each
 row below is the sum of the wall times of its runs, each on one core, read
@@ -644,48 +690,52 @@ from the run folders' file times.
      - Longest run
    * - tracking
      - 40
-     - 38.1
-     - 1.5 min
+     - 83.3
+     - 3.3 min
    * - lock_time, function, delay_ripple, power, function_typ
      - 16
-     - 28.5
-     - 3.1 min
+     - 87.5
+     - 9.1 min
    * - dynamic_range, dynamic_range_band3_bottom, tap_gain, tap_thd
      - 12
-     - 13.3
-     - 1.4 min
-   * - pair_mismatch
-     - 40
-     - 11.6
-     - 0.4 min
+     - 29.7
+     - 3.3 min
+   * - band_bottoms, band_tops
+     - 6
+     - 27.0
+     - 7.2 min
    * - startup
      - 4
-     - 10.0
-     - 3.0 min
+     - 23.2
+     - 7.3 min
+   * - pair_mismatch
+     - 40
+     - 18.3
+     - 0.5 min
    * - gain_flatness
      - 40
-     - 9.9
-     - 0.3 min
-   * - loop_phase_margin
-     - 8
-     - 6.0
-     - 0.8 min
+     - 17.7
+     - 0.5 min
    * - tracking_harmonics
      - 8
-     - 5.5
-     - 1.0 min
+     - 15.2
+     - 2.8 min
+   * - loop_phase_margin
+     - 8
+     - 14.8
+     - 2.2 min
    * - detector_zero
      - 12
-     - 2.3
-     - 0.3 min
+     - 5.0
+     - 0.7 min
    * - pair_layout (``section_core.toml``)
      - 6
-     - 2.1
-     - 0.4 min
-   * - lock_40mhz
+     - 2.7
+     - 0.6 min
+   * - lock_40mhz (voided after its trim search)
      - 1
-     - 1.7
-     - 1.7 min
+     - 0.3
+     - 0.3 min
    * - follower_phase_margin
      - 4
      - 0.2
@@ -695,28 +745,35 @@ from the run folders' file times.
      - 0.0
      - 0.0 min
 
-The rows took 129 core-minutes, against 80 on the schematic of commit
-416ad50, because the extracted core brings 260 transistors (fingers and
-halves apart), 110 MIM units and 329 wiring capacitors in place of 80
-devices. The spec check of the whole circuit
-took 16.3 minutes of wall time, DRC, LVS and extraction of the drawn core
-19 s, the two planted faults 64 s, and the whole CI script 18.3 minutes
-(8066 s of user time, 134 core-minutes). The budget with the extracted core is
-520 core-minutes and the aim 30 minutes. The reference harmonics were not
-varied beyond the worst phases of the own row ``tracking_harmonics``.
+The rows took 325 core-minutes and the two planted faults 7.3 more. The spec
+check of the whole circuit took 42.0 minutes of wall time, DRC, LVS and
+extraction of the drawn core 11 s, the two planted faults 93 s, and the whole
+CI script 44.5 minutes. This machine is slower per core than the one of the
+run on commit d0dd1d7, which gave 129 core-minutes for the rows: the 12
+``multiplier`` runs of ``detector_zero``, whose circuit did not change, took
+5.0 against 2.3 core-minutes, and a single one of them took the same time
+again on the idle machine. The new rows ``band_bottoms`` and ``band_tops``
+add 27 core-minutes, and the slower climb from the low rail at slow_hot adds
+to the rail and start-up runs. The budget with the extracted core is 520
+core-minutes and the aim 30 minutes. At this speed a CI machine with 2 cores
+would need about 170 minutes, beyond CI's 120, and one with 3 cores about
+115 minutes, so the CI time on fewer than 3 cores is listed in
+``signoff/pending``. The reference harmonics were not varied beyond the worst
+phases of the own row ``tracking_harmonics``.
 
 5.2 Design runs outside CI
 --------------------------
 
-The crossings of the corner ranges, the contribution tables and the step
-check of the loop are make targets. The crossings and the tables were run
-again on the schematic of commit 416ad50, because nearly every block changed
-in that revision. They were not run again on the drawn core, whose devices
-did not change, so their figures belong to the schematic of 416ad50, with the
-band-3 capacitor at 1.71 pF. The crossings rerun each block's shortest bench with the
-kit's corner libraries, temperature and supply exchanged by
-``tools/crossing.py``. Their figures are kept in ``doc/results/crossings.txt``
-and summarised in the table below.
+The crossings of the corner ranges, the band ranges of section 3.3, the
+contribution tables and the step check of the loop are make targets. The
+crossings rerun each block's shortest bench with the kit's corner libraries,
+temperature and supply exchanged by ``tools/crossing.py``. They were run
+again by ``make crossings`` on commit 3b05b66, after the converter's floor
+changed, with the extracted core wherever a bench includes it. Their figures
+are kept in ``doc/results/crossings.txt`` and summarised in the table below.
+The contribution tables were last made on the schematic of commit 416ad50
+and not again on the drawn core or after the floor change (contribution
+document, section 1).
 
 .. list-table::
    :header-rows: 1
@@ -725,7 +782,7 @@ and summarised in the table below.
    * - Bench
      - Figures at the four crossings
    * - pair (5 MHz)
-     - pair_err_pct -0.022 to -0.019 % (nominal)
+     - pair_err_pct -0.063 to -0.049 % (nominal)
    * - multiplier
      - zero_err_pct 0.026 to 0.041 %, Km 0.93 to 1.13 V/rad, ports switched
        at 437 to 479 mV
@@ -735,7 +792,7 @@ and summarised in the table below.
    * - follower
      - phase margin 83.6 to 102.1 degrees, gain margin 15.4 to 23.5 dB
    * - refpath
-     - mi 60 to 69 mV at 20 MHz, 3rd at -47.6 dBc or lower at mi
+     - mi 58 to 71 mV at 20 MHz, 3rd at -47.9 dBc or lower at mi
    * - bias_startup
      - core at 90 % of its current 5.5 to 6.4 us after the start of a
        10 us supply ramp, 8.9 to 15.7 uA
@@ -760,7 +817,7 @@ tables are in the contribution document.
 ---------
 
 The lock transients at typ below were drawn by ``make plots`` from the loop
-runs of the clean-clone sign-off run on commit d0dd1d7 (extracted core), with
+runs of the clean-clone sign-off run on commit 3b05b66 (extracted core), with
 ``RUNS`` set to that clone's run folder.
 
 .. image:: plots/lock_typ.png
@@ -823,7 +880,7 @@ right.
 
 The checks of the drawn cell are those of ``signoff/section_core.toml``,
 listed below with their results in the clean-clone run of the CI script on
-commit d0dd1d7.
+commit 3b05b66.
 
 .. list-table::
    :header-rows: 1
@@ -839,7 +896,7 @@ commit d0dd1d7.
    * - Extraction
      - Capacitance only, 3736 fF of wiring
    * - pair_layout
-     - -0.056 to +0.096 % over typ, slow_hot and fast_cold at 5 and 20 MHz,
+     - -0.056 to +0.100 % over typ, slow_hot and fast_cold at 5 and 20 MHz,
        within +-0.3 %
    * - Planted fault
      - One slave band-3 unit with its bottom plate left floating is caught by
@@ -887,14 +944,15 @@ is read (failure note 8.1).
 
 The tracking error at typ is given below for the extracted core beside two
 schematics. The extracted figures are those of the clean-clone run on commit
-d0dd1d7, except the nominal runs from the trim point, which are ``signoff
+3b05b66, except the nominal runs from the trim point, which are ``signoff
 sim`` design runs of the ``loop`` bench on the same core. The schematic of the
-core as it now stands has no wiring and 3 units of band-3 capacitor; its
+core as it now stands has no wiring and 3 units of band-3 capacitor. Its
 figures come from ``signoff sim --schematic`` design runs on the same circuit
-files (commit cde1464). The schematic design of commit 416ad50 had 1.71 pF and
-estimated wire loads; its figures come from the clean-clone run on that
-commit, where the nominal ones are those of the run from the low rail (row
-``function``, which on the extracted core reads -0.10 and +0.06 % as well).
+files. The schematic design of commit 416ad50 had 1.71 pF, estimated wire
+loads and the former floor of 10.2 uA. Its figures come from the clean-clone
+run on that commit, where the nominal ones are those of the run from the low
+rail (row ``function``, which on the extracted core reads -0.11 and +0.06 %
+as well).
 The kit draws mismatch in netlist order and the extracted core has its
 devices in halves and fingers, so a sample number picks other draws in each
 netlist, and only the spread compares.
@@ -908,36 +966,38 @@ netlist, and only the spread compares.
      - Schematic, no wiring
      - Schematic design (416ad50)
    * - 5 MHz, nominal
-     - -0.10 %
-     - -0.03 %
+     - -0.11 %
+     - -0.02 %
      - +0.04 %
    * - 5 MHz, five samples
-     - -0.85 to +0.42 %, sigma 0.54 %
-     - -1.64 to +0.46 %, sigma 1.00 %
+     - -0.86 to +0.36 %, sigma 0.52 %
+     - -1.71 to +0.44 %, sigma 1.01 %
      - -0.91 to +0.76 %, sigma 0.61 %
    * - 20 MHz, nominal
      - +0.06 %
-     - -0.08 %
+     - -0.09 %
      - -0.08 %
    * - 20 MHz, five samples
-     - -1.05 to +0.35 %, sigma 0.65 %
-     - -3.23 to +1.28 %, sigma 1.85 %
+     - -1.05 to +0.34 %, sigma 0.65 %
+     - -3.28 to +1.29 %, sigma 1.86 %
      - -1.24 to +0.89 %, sigma 0.86 %
    * - Trim point at 20 MHz
-     - 1.280 V
-     - 1.027 V
+     - 1.342 V
+     - 1.125 V
      - 1.276 V
 
 The schematic with no wiring has 0.7 pF less on each capacitor node in band 3,
 so it locks at a lower tuning voltage and overdrive, where the core's
 mismatch counts for more. It misses the tracking row at 20 MHz with one sample
-and is not the design point. The extracted core is back at the design point
-of 416ad50, and its spread is that of the schematic design.
+and is not the design point. The extracted core is back at the Itune of the
+design point of 416ad50, and its spread is that of the schematic design. Its
+trim point lies 66 mV higher, because Mc now carries the part of Itune that
+the former floor carried.
 
 On the extracted core, ``gain_flatness`` is at most 0.20 dB (fast_cold,
 20 MHz, sample 5), against 0.32 dB on the schematic design, and
 ``dynamic_range`` is 56.1 dB at its worst (fast_cold, 20 MHz), against
-55.5 dB, both in the clean-clone run on commit d0dd1d7 (section 4).
+55.5 dB, both in the clean-clone run on commit 3b05b66 (section 4).
 
 7 Model
 =======

@@ -987,3 +987,17 @@ from scratch copies of their run folders where a note says so.
           table's edges, and both trim searches now void their run when they
           have not converged. The drawn core is unchanged, since the floor
           devices lie outside it.
+
+9.2 Stretch row voided by the trim check
+----------------------------------------
+
+:Symptom: In the clean-clone run on commit 3b05b66 the stretch row
+          ``lock_40mhz`` gave no value, because the ``loop`` bench's trim
+          search at typ and 40 MHz ended 0.07 % short of fref after its seven
+          points and now voids its run.
+:Cause:   Near the top of band 3 f90 bends over with vctrl, so the secant
+          approaches from below in small steps. A scratch copy of that run
+          converged at the eighth point.
+:Fix:     The secant takes up to ten points. It stops once converged, so no
+          run that converged within seven points changes. The row reads
+          +0.18 % in a ``signoff sim`` design run.
