@@ -82,19 +82,20 @@ devices, which sets v2n. Every core branch then rests at Itune and
 
     w0 = 1/(RC) = 4 sqrt(K Kc) (vtune - Vtc) / C,
 
-linear in vtune. A floor of 6.6 uA at typ (6.5 to 6.7 uA over the corners)
-is added to Itune and sets the lowest 90-degree frequency of each band
-(section 3.3). It must lie below the band table's lower edges at fast_cold,
-and at slow_hot it must leave the master's input node fast enough at the low
-rail to pass a 20 MHz reference to the detector, or lock from that rail
-slows. The floor devices of master and slave share one gate line, so the two
-floors differ only by their own mismatch. At the high rail a
-follower holds v2n at a replica of the core's NMOS mirror, so V2 stops where
-the core would leave saturation at any supply and corner. Copies of V2 and of
-the sections' quiescent level at Itune/8 (``v2c`` and ``mid``) feed the
-prefilter and the input stages, so that none of their signal reaches the
-master's own V2. The slave's converter takes vtune through a 26 kOhm, 10 pF
-low-pass outside the loop, which keeps the follower's noise off so.
+linear in vtune. A floor of 6.6 uA at typ (6.5 to 6.7 uA over the corners,
+``bands`` bench on the extracted core) is added to Itune and sets the lowest
+90-degree frequency of each band (section 3.3). It must lie below the band
+table's lower edges at fast_cold, and at slow_hot it must leave the master's
+input node fast enough at the low rail to pass a 20 MHz reference to the
+detector, or lock from that rail slows. The floor devices of master and slave
+share one gate line, so the two floors differ only by their own mismatch. At
+the high rail a follower holds v2n at a replica of the core's NMOS mirror, so
+V2 stops where the core would leave saturation at any supply and corner.
+Copies of V2 and of the sections' quiescent level at Itune/8 (``v2c`` and
+``mid``) feed the prefilter and the input stages, so that none of their signal
+reaches the master's own V2. The slave's converter takes vtune through a
+26 kOhm, 10 pF low-pass outside the loop, which keeps the follower's noise
+off so.
 
 3.3 Bands
 ---------
@@ -188,8 +189,8 @@ its two bands, so every fref from 5 to 20 MHz lies at least 12 % inside its
 band at every corner. Own rows run the whole loop at the table's edges:
 ``band_bottoms`` from the low rail at fast_cold at 13.1, 8.3 and 5.3 MHz,
 and ``band_tops`` from the high rail at slow_hot at 13, 8.2 and 5.2 MHz. In
-design runs of the ``pair`` bench with five mismatch samples at those six
-points, every master trim converged, and the pair error was at most 1.34 %
+``signoff sim`` design runs of the ``pair`` bench on the extracted core, with
+five mismatch samples at those six points, every master trim converged, and the pair error was at most 1.34 %
 (sigma 0.88 to 0.95 % at fast_cold, where Itune is 8.7 to 9.3 uA, and 0.42
 to 0.43 % at slow_hot).
 
@@ -239,10 +240,12 @@ prefilter's V2 copy while the converter's Mc is off. A copy of Mc releases it
 once Mc carries about 3 uA. At 5 and 20 MHz Mc carries at least 11.8 uA
 (fast_cold), so the pull is off at lock. At the band bottoms at fast_cold
 (13.1, 8.3 and 5.3 MHz) Mc carries 1.9 to 2.6 uA and the block still pulls
-0.9 to 1.7 uA, which raises only the prefilter's poles. There, the
-reference's 3rd and 5th harmonics at -46 dBc and their worst phases moved
-the tracking error by at most 0.09 percentage points in design runs of the
-``loop`` bench.
+0.9 to 1.7 uA, which raises only the prefilter's poles. These currents were
+read at the trim points of ``pair`` runs on the extracted core, in scratch
+copies of their decks. There, the reference's 3rd and 5th harmonics at
+-46 dBc and their worst phases moved the tracking error by at most
+0.09 percentage points in ``signoff sim`` design runs of the ``loop`` bench
+at 13.1 and 5.3 MHz.
 
 3.5 Signal input and tap output
 -------------------------------
