@@ -60,7 +60,7 @@ XCvt    vts  vss  cap_cmim w=82u l=82u                     $ 10 pF, its own kT/C
 * each converter, the floors differed through five devices and the two 10 uA
 * references, which took 0.47 % sigma of the pair's tracking at fast_cold 5 MHz.
 XMPf    vfl  ibm  vdd  vdd  sg13_hv_pmos w=2u  l=4u        $ 2.5 uA from the master's reference
-XMNfl   vfl  vfl  vss  vss  sg13_hv_nmos w=3.43u l=27.4u   $ XMNf's L, W/L 0.125 against 0.29, so each floor is 2.3 times XMPf's current
+XMNfl   vfl  vfl  vss  vss  sg13_hv_nmos w=3.43u l=27.4u   $ XMNf's L at 0.43 of its W/L, so each floor is 6.6 uA at typ
 XCfl    vfl  vss  cap_cmim w=26u l=26u                     $ 1 pF keeps the slave's V2 signal off the master
 
 * ------------------------------------------------------------------------------
