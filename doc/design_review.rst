@@ -322,3 +322,9 @@ named.
      - serious
      - Floor at two thirds, 6.6 uA at typ.
      - Own rows ``band_bottoms`` and ``band_tops``.
+   * - R23
+     - Tone at fref: tap gain -5.0 % (typ, 20 MHz). sig_in at 1.2 V DC:
+       slave +3.97 % (fast_cold, 20 MHz).
+     - serious
+     - Datasheet names the tone, fref/5, and centres sig_in on vss.
+     - Rows ``tap_gain`` and ``tap_thd``; datasheet, section 3.5.

@@ -43,8 +43,8 @@ The figures below come from the clean-clone run of `.ci/run` on commit 3b05b66. 
 | core_mi_si (own) | at most 4 fF | 0.10 fF | extracted netlist of `section_core` | met, extracted core |
 | dynamic_range_band3_bottom (own) | at least 60 dB | 53.6 dB | fast_cold 13.1 MHz (54.8 to 57.2 dB at the other corners) | missed, extracted core |
 | tracking_harmonics (own) | within +-3 % | -0.14 % | slow_hot 5 MHz, 3rd at 117 and 5th at 34 degrees (-0.14 to +0.09 %) | met, extracted core |
-| tap_gain (own) | within +-2 % | -1.49 % | fast_cold 20 MHz (-1.49 to -0.95 % at the eight points) | met, extracted core |
-| tap_thd (own) | at most 1 % | 0.94 % | slow_hot 20 MHz (0.53 to 0.94 % at the eight points) | met, extracted core |
+| tap_gain (own) | within +-2 % | -1.49 % | fast_cold 20 MHz, tone at fref/5 (-1.49 to -0.95 % at the eight points) | met, extracted core |
+| tap_thd (own) | at most 1 % | 0.94 % | slow_hot 20 MHz, tone at fref/5 (0.53 to 0.94 % at the eight points) | met, extracted core |
 | band_bottoms (own) | within +-3 % | -0.41 % | fast_cold 13.1 MHz from the low rail (-0.41 to -0.09 % at 13.1, 8.3 and 5.3 MHz) | met, extracted core |
 | band_tops (own) | within +-3 % | +0.11 % | slow_hot 13 MHz from the high rail (+0.03 to +0.11 % at 13, 8.2 and 5.2 MHz) | met, extracted core |
 | pair_layout (drawn core) | within +-0.3 % | +0.10 % | slow_hot 20 MHz, no mismatch (-0.06 to +0.10 % over typ, slow_hot and fast_cold) | met, extracted core |
