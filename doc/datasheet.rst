@@ -349,7 +349,7 @@ budget, and the other blocks together 0.05 mA under theirs.
 =================
 
 Every figure below comes from the clean-clone run of the CI script on commit
-3b05b66 (section 5.1), with the drawn core ``section_core`` as extracted from
+48c918f (section 5.1), with the drawn core ``section_core`` as extracted from
 its layout (capacitance only) and every other block as schematic, with
 estimated wire loads and the kit's junction areas. That run failed only on the
 rows listed in ``signoff/pending``. The model does not exist yet. The table
@@ -429,7 +429,7 @@ names. The drawn core's own row, ``pair_layout``, is in section 6.
    * - lock_40mhz (stretch)
      - within +-3 %
      - +0.18 %
-     - typ 40 MHz (design run, see below)
+     - typ 40 MHz
      - stretch
    * - pair_mismatch
      - sigma at most 0.92 %
@@ -492,11 +492,9 @@ Rows marked as missed are open and listed, with their reasons, in
 3.0 V, 105 C), slow_cold (ss, 3.0 V, -20 C) and fast_cold (ff, 3.6 V, -20 C),
 with the passive corners of the same side.
 
-The stretch row ``lock_40mhz`` gave no value in that run, because its trim
-search had not converged after seven points. The search now takes up to ten,
-and its figure comes from a ``signoff sim`` design run of the ``loop`` bench,
-which converged at the eighth point. The CI script was not run again for
-that change, which alters only searches that need more than seven points.
+The clean-clone run on commit 3b05b66, before the trim search took up to ten
+points, gave the same figure for every row but the stretch row
+``lock_40mhz``, whose search had not converged after seven points.
 
 The ``dr`` bench prints the peak signal at so and the noise beside each
 dynamic range, with the tap current's gain and THD at the same amplitude,
@@ -696,7 +694,7 @@ and that file have unit tests on synthetic signals in ``tests/``.
 5.1 Runs
 --------
 
-The figures of sections 4 and 6 come from one clean clone of commit 3b05b66,
+The figures of sections 4 and 6 come from one clean clone of commit 48c918f,
 on which the CI script ran the unit tests, drew the layout and ran both
 sign-off configurations on 8 cores with an empty HOME. The CPU time of each
 row below is the sum of the wall times of its runs, each on one core, read
@@ -712,52 +710,52 @@ from the run folders' file times.
      - Longest run
    * - tracking
      - 40
-     - 83.3
-     - 3.3 min
+     - 95.3
+     - 4.1 min
    * - lock_time, function, delay_ripple, power, function_typ
      - 16
-     - 87.5
-     - 9.1 min
+     - 95.1
+     - 9.6 min
    * - dynamic_range, dynamic_range_band3_bottom, tap_gain, tap_thd
      - 12
-     - 29.7
-     - 3.3 min
+     - 33.1
+     - 3.7 min
    * - band_bottoms, band_tops
      - 6
-     - 27.0
-     - 7.2 min
+     - 28.4
+     - 7.5 min
    * - startup
      - 4
-     - 23.2
-     - 7.3 min
+     - 26.7
+     - 8.3 min
    * - pair_mismatch
      - 40
-     - 18.3
-     - 0.5 min
+     - 21.4
+     - 0.7 min
    * - gain_flatness
      - 40
-     - 17.7
+     - 18.2
      - 0.5 min
-   * - tracking_harmonics
-     - 8
-     - 15.2
-     - 2.8 min
    * - loop_phase_margin
      - 8
-     - 14.8
-     - 2.2 min
+     - 17.6
+     - 2.6 min
+   * - tracking_harmonics
+     - 8
+     - 15.7
+     - 2.9 min
    * - detector_zero
      - 12
-     - 5.0
-     - 0.7 min
+     - 5.2
+     - 0.8 min
+   * - lock_40mhz
+     - 1
+     - 4.8
+     - 4.8 min
    * - pair_layout (``section_core.toml``)
      - 6
-     - 2.7
+     - 3.2
      - 0.6 min
-   * - lock_40mhz (voided after its trim search)
-     - 1
-     - 0.3
-     - 0.3 min
    * - follower_phase_margin
      - 4
      - 0.2
@@ -767,19 +765,21 @@ from the run folders' file times.
      - 0.0
      - 0.0 min
 
-The rows took 325 core-minutes and the two planted faults 7.3 more. The spec
-check of the whole circuit took 42.0 minutes of wall time, DRC, LVS and
-extraction of the drawn core 11 s, the two planted faults 93 s, and the whole
-CI script 44.5 minutes. This machine is slower per core than the one of the
-run on commit d0dd1d7, which gave 129 core-minutes for the rows: the 12
-``multiplier`` runs of ``detector_zero``, whose circuit did not change, took
-5.0 against 2.3 core-minutes, and a single one of them took the same time
-again on the idle machine. The new rows ``band_bottoms`` and ``band_tops``
-add 27 core-minutes, and the slower climb from the low rail at slow_hot adds
-to the rail and start-up runs. The budget with the extracted core is 520
-core-minutes and the aim 30 minutes. At this speed a CI machine with 2 cores
-would need about 170 minutes, beyond CI's 120, and one with 3 cores about
-115 minutes, so the CI time on fewer than 3 cores is listed in
+The rows took 365 core-minutes and the two planted faults 8.2 more. The spec
+check of the whole circuit took 47.1 minutes of wall time, DRC, LVS and
+extraction of the drawn core 12 s, the two planted faults 101 s, and the
+whole CI script 50.0 minutes. The clean-clone run on commit 3b05b66, with
+the same circuits and benches, took 325 core-minutes for its rows and
+44.5 minutes in all. The converged search of ``lock_40mhz`` adds 4.5
+core-minutes, and the other groups of rows took 3 to 19 % longer, which is
+this machine's spread from run to run. This machine is slower per core than
+the one of the run on commit d0dd1d7, which gave 129 core-minutes for the
+rows: the 12 ``multiplier`` runs of ``detector_zero``, whose circuit did not
+change, took 5.2 against 2.3 core-minutes. The budget with the extracted
+core is 520 core-minutes and the aim 30 minutes. At this speed a CI machine
+with 2 cores would need about 190 minutes and one with 3 cores about
+126 minutes, both beyond CI's 120, and one with 4 cores about 95 minutes,
+so the CI time on fewer than 4 cores is listed in
 ``signoff/pending``. The reference harmonics were not varied beyond the worst
 phases of the own row ``tracking_harmonics``.
 
@@ -902,7 +902,7 @@ right.
 
 The checks of the drawn cell are those of ``signoff/section_core.toml``,
 listed below with their results in the clean-clone run of the CI script on
-commit 3b05b66.
+commit 48c918f.
 
 .. list-table::
    :header-rows: 1
@@ -966,7 +966,7 @@ is read (failure note 8.1).
 
 The tracking error at typ is given below for the extracted core beside two
 schematics. The extracted figures are those of the clean-clone run on commit
-3b05b66, except the nominal runs from the trim point, which are ``signoff
+48c918f, except the nominal runs from the trim point, which are ``signoff
 sim`` design runs of the ``loop`` bench on the same core. The schematic of the
 core as it now stands has no wiring and 3 units of band-3 capacitor. Its
 figures come from ``signoff sim --schematic`` design runs on the same circuit
@@ -1019,7 +1019,7 @@ the former floor carried.
 On the extracted core, ``gain_flatness`` is at most 0.20 dB (fast_cold,
 20 MHz, sample 5), against 0.32 dB on the schematic design, and
 ``dynamic_range`` is 56.1 dB at its worst (fast_cold, 20 MHz), against
-55.5 dB, both in the clean-clone run on commit 3b05b66 (section 4).
+55.5 dB, both in the clean-clone run on commit 48c918f (section 4).
 
 7 Model
 =======

@@ -310,12 +310,12 @@ named.
        reproduced the longer runs' figures (failure note 7.11). The trim
        search stops once converged. The model's fault is not built yet.
      - The per-row CPU table of the datasheet, section 5.1: with the
-       extracted core in place, 325 core-minutes for the rows and
-       44.5 minutes for the whole CI script on 8 cores of a machine about
+       extracted core in place, 365 core-minutes for the rows and
+       50.0 minutes for the whole CI script on 8 cores of a machine about
        2.2 times slower per core than before, clean-clone run on commit
-       3b05b66 (129 core-minutes and 18.3 minutes on commit d0dd1d7). On
-       2 cores of that speed the script would pass 120 minutes, which is
-       listed.
+       48c918f (129 core-minutes and 18.3 minutes on commit d0dd1d7). On
+       2 or 3 cores of that speed the script would pass 120 minutes, which
+       is listed.
    * - R22
      - Fast_cold, 13.1, 8.3 and 5.3 MHz from the low rail. The floor held
        the master above the table's lower edges, up to +10.8 %.

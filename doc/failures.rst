@@ -1000,4 +1000,4 @@ from scratch copies of their run folders where a note says so.
           converged at the eighth point.
 :Fix:     The secant takes up to ten points. It stops once converged, so no
           run that converged within seven points changes. The row reads
-          +0.18 % in a ``signoff sim`` design run.
+          +0.18 % in the clean-clone run on commit 48c918f.

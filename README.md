@@ -20,7 +20,7 @@ While vtune is below the converter's threshold, a small `acquisition` block rais
 
 ## Results
 
-The figures below come from the clean-clone run of `.ci/run` on commit 3b05b66. Every bench ran with the drawn core `section_core` as extracted from its layout (capacitance only) and every other block as schematic with estimated wire loads, over fixed-seed mismatch samples. The sign-off of the whole circuit took 42.0 minutes on 8 cores (322 core-minutes for its rows), the whole script 44.5 minutes, and it failed only on the rows listed in `signoff/pending`. The drawn core's own configuration, `signoff/section_core.toml`, passed: DRC, LVS, extraction, the pair diagnostic and its planted layout fault. The machine of that run is about 2.2 times slower per core than the one of the run on commit d0dd1d7, which took 18.3 minutes. The model is not built yet.
+The figures below come from the clean-clone run of `.ci/run` on commit 48c918f. Every bench ran with the drawn core `section_core` as extracted from its layout (capacitance only) and every other block as schematic with estimated wire loads, over fixed-seed mismatch samples. The sign-off of the whole circuit took 47.1 minutes on 8 cores (362 core-minutes for its rows), the whole script 50.0 minutes, and it failed only on the rows listed in `signoff/pending`. The drawn core's own configuration, `signoff/section_core.toml`, passed: DRC, LVS, extraction, the pair diagnostic and its planted layout fault. The machine of that run is about 2.2 times slower per core than the one of the run on commit d0dd1d7, which took 18.3 minutes, and on 2 or 3 cores the script would pass CI's 120 minutes (listed in `signoff/pending`). The model is not built yet.
 
 | Row | Limit | Worst | Where | Status |
 |-----|-------|-------|-------|--------|
@@ -36,7 +36,7 @@ The figures below come from the clean-clone run of `.ci/run` on commit 3b05b66. 
 | function | within +-3 % | +0.13 % | slow_hot 20 MHz from the low rail (-0.12 to +0.13 % over the 16 points) | met, extracted core |
 | startup | at most 40 us | 24.7 us | slow_hot 20 MHz (6.3 to 11.0 us at the other corners) | met, extracted core |
 | model_agreement | at most 1 pp | not measured | model not built | open |
-| lock_40mhz (stretch) | within +-3 % | +0.18 % | typ 40 MHz, a `signoff sim` design run after the trim search was given ten points (no value in the CI run) | stretch, gates nothing |
+| lock_40mhz (stretch) | within +-3 % | +0.18 % | typ 40 MHz | stretch, gates nothing |
 | pair_mismatch (own) | sigma at most 0.92 % | 0.75 % | fast_cold 5 MHz (0.42 to 0.75 % at the eight points) | met, extracted core |
 | detector_zero (own) | within +-0.3 % | +0.044 % | typ 5 MHz | met, schematic (no drawn block) |
 | core_mo_so (own) | at most 4 fF | 0.06 fF | extracted netlist of `section_core` | met, extracted core |
